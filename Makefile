@@ -1,0 +1,77 @@
+# ------------------------------------------------------------------------------
+# Makefile    Zebret build, main job, tests and recorded runs
+# ------------------------------------------------------------------------------
+
+PYTHON  ?= python3
+SIGNOFF ?= signoff
+CONFIG  := signoff/zebret.toml
+SEQ_NET := build/spice/sleep_sequencer.spice
+
+export TMPDIR := /tmp
+
+.PHONY: all build retention-typical test unit rtl-test signoff pending \
+        operating-points trim-extremes timing clean
+
+# ------------------------------------------------------------------------------
+# Main job: retention at the typical corner
+# ------------------------------------------------------------------------------
+
+all: retention-typical
+
+retention-typical: build
+	$(SIGNOFF) sim $(CONFIG) retention --corner tt --at pattern=0
+	$(PYTHON) -m zebret.plot_rails build/signoff/zebret.sim.retention/spec build/retention_rails.png
+
+# ------------------------------------------------------------------------------
+# Build
+# ------------------------------------------------------------------------------
+
+build: $(SEQ_NET)
+
+$(SEQ_NET): rtl/sleep_sequencer.sv scripts/build_sequencer.sh scripts/synth_sequencer.tcl scripts/verilog_to_spice.py
+	scripts/build_sequencer.sh $@
+
+# ------------------------------------------------------------------------------
+# Tests, as CI runs them
+# ------------------------------------------------------------------------------
+
+test: unit rtl-test signoff pending
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+rtl-test:
+	tests/sequencer/run.sh
+	tests/sequencer/run.sh --mutations
+
+signoff: build
+	@status=0; for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue ;; esac; \
+	  echo "== signoff run $$config"; \
+	  $(SIGNOFF) run $$config || status=1; \
+	done; exit $$status
+
+pending:
+	@echo "== signoff/pending"; cat signoff/pending
+
+# ------------------------------------------------------------------------------
+# Recorded runs outside CI
+# ------------------------------------------------------------------------------
+# Each writes its output under runs/, failures included.
+
+operating-points: build
+	scripts/record_run.sh runs/operating_points.txt \
+	  "$(SIGNOFF) sim $(CONFIG) regulators_op --corner ss,sf --at vdd=1.62 --at trim_sl=0,15 --at trim_vm=0,15"
+
+trim-extremes: build
+	scripts/record_run.sh runs/trim_extremes.txt \
+	  "$(SIGNOFF) sim $(CONFIG) line stability --corner sf --at temp=125 --at vdd=1.62 --at trim_vm=15" \
+	  "$(SIGNOFF) sim $(CONFIG) line stability --corner ff --at trim_sl=0"
+
+timing: build
+	scripts/record_run.sh runs/run_times.txt \
+	  "$(SIGNOFF) sim $(CONFIG) retention --corner tt --at pattern=0" \
+	  "$(SIGNOFF) sim $(CONFIG) trim --corner ss --samples 2"
+
+clean:
+	rm -rf build

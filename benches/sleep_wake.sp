@@ -1,0 +1,122 @@
+Zebret sleep current and wake bench
+* ------------------------------------------------------------------------------
+* sleep_wake.sp    Sleep supply current and rail recovery on wake
+* ------------------------------------------------------------------------------
+
+.include ../spice/zebret.spice
+
+.param vref    = 1.2
+.param tr      = 200p
+
+* ------------------------------------------------------------------------------
+* Timeline
+* ------------------------------------------------------------------------------
+* SLEEP rises at 320 ns and RETAIN is reached near 2.3 us. The current is
+* averaged over 5 to 7 us with CLK running at 10 MHz, and SLEEP falls at 7.5 us.
+.param tsleep  = 320n
+.param tfrom   = 5u
+.param tto     = 7u
+.param twake   = 7500n
+.param tsettle = 7450n
+
+* ------------------------------------------------------------------------------
+* Supplies
+* ------------------------------------------------------------------------------
+* The drivers have a supply of their own, so that only the macro's current is
+* measured.
+vsupply vdd_src 0 {vdd}
+rsupply vdd_src VDD 0.5
+cdecap  VDD 0 100p
+vdrivers VIO 0 {vdd}
+vreference vref_src 0 {vref}
+rreference vref_src VREF 1k
+
+* ------------------------------------------------------------------------------
+* Stimulus through kit buffers
+* ------------------------------------------------------------------------------
+vclock  clk_src 0 pulse(0 {vdd} 50n {tr} {tr} {50n - tr} 100n)
+xclkbuf clk_src 0 0 VIO VIO CLK sky130_fd_sc_hd__buf_1
+vreset  rst_src 0 pwl(0 0 120n 0 {120n + tr} {vdd})
+xrstbuf rst_src 0 0 VIO VIO RST_N sky130_fd_sc_hd__buf_1
+vsleep  sleep_src 0 pwl(0 0 {tsleep} 0 {tsleep + tr} {vdd} {twake} {vdd} {twake + tr} 0)
+xslpbuf sleep_src 0 0 VIO VIO SLEEP sky130_fd_sc_hd__buf_1
+
+* idle access pins, trim code 8 on both rails
+xtie 0 0 VIO VIO tie_hi tie_lo sky130_fd_sc_hd__conb_1
+
+* ------------------------------------------------------------------------------
+* Macro and output loads
+* ------------------------------------------------------------------------------
+xdut VDD 0 VREF CLK RST_N SLEEP READY tie_lo tie_lo tie_lo tie_lo tie_lo tie_lo
++ tie_lo tie_lo tie_lo tie_lo tie_lo tie_lo tie_lo tie_lo tie_lo tie_lo tie_lo tie_lo tie_lo tie_lo tie_lo tie_lo
++ Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15
++ tie_lo tie_lo tie_lo tie_hi tie_lo tie_lo tie_lo tie_hi VM VSL zebret
+
+xq0load  Q0  0 0 VIO VIO q0_out  sky130_fd_sc_hd__buf_1
+xq1load  Q1  0 0 VIO VIO q1_out  sky130_fd_sc_hd__buf_1
+xq2load  Q2  0 0 VIO VIO q2_out  sky130_fd_sc_hd__buf_1
+xq3load  Q3  0 0 VIO VIO q3_out  sky130_fd_sc_hd__buf_1
+xq4load  Q4  0 0 VIO VIO q4_out  sky130_fd_sc_hd__buf_1
+xq5load  Q5  0 0 VIO VIO q5_out  sky130_fd_sc_hd__buf_1
+xq6load  Q6  0 0 VIO VIO q6_out  sky130_fd_sc_hd__buf_1
+xq7load  Q7  0 0 VIO VIO q7_out  sky130_fd_sc_hd__buf_1
+xq8load  Q8  0 0 VIO VIO q8_out  sky130_fd_sc_hd__buf_1
+xq9load  Q9  0 0 VIO VIO q9_out  sky130_fd_sc_hd__buf_1
+xq10load Q10 0 0 VIO VIO q10_out sky130_fd_sc_hd__buf_1
+xq11load Q11 0 0 VIO VIO q11_out sky130_fd_sc_hd__buf_1
+xq12load Q12 0 0 VIO VIO q12_out sky130_fd_sc_hd__buf_1
+xq13load Q13 0 0 VIO VIO q13_out sky130_fd_sc_hd__buf_1
+xq14load Q14 0 0 VIO VIO q14_out sky130_fd_sc_hd__buf_1
+xq15load Q15 0 0 VIO VIO q15_out sky130_fd_sc_hd__buf_1
+
+* pins of the trim multiplexer beyond VM and VSL
+cvmpin  VM  0 5p
+cvslpin VSL 0 5p
+
+.csparam tfrom_at   = {tfrom}
+.csparam tto_at     = {tto}
+.csparam twake_at   = {twake}
+.csparam tsettle_at = {tsettle}
+
+.save v(VDD) v(SLEEP) v(xdut.vm) v(xdut.vsl) v(xdut.sw_on) i(vsupply) i(vreference)
+
+.tran 1n 8u
+
+.control
+run
+
+* ------------------------------------------------------------------------------
+* Sleep current, VDD and VREF together
+* ------------------------------------------------------------------------------
+meas tran ivdd_avg avg i(vsupply) from=$&tfrom_at to=$&tto_at
+meas tran ivref_avg avg i(vreference) from=$&tfrom_at to=$&tto_at
+let idd_ua = -(ivdd_avg + ivref_avg) * 1e6
+
+* ------------------------------------------------------------------------------
+* Cell bias from switch release to wake
+* ------------------------------------------------------------------------------
+let bias = v(xdut.vm) - v(xdut.vsl)
+meas tran trelease when v(xdut.sw_on)=0.9 fall=1
+meas tran bias_lowest min bias from=$&trelease to=$&twake_at
+meas tran bias_before_wake find bias at=$&tsettle_at
+let bias_min_mv = bias_lowest * 1000
+let bias_settled_mv = bias_before_wake * 1000
+
+* ------------------------------------------------------------------------------
+* Rails 200 ns after SLEEP falls at the pin
+* ------------------------------------------------------------------------------
+let vhalf = v(VDD)[0] / 2
+meas tran texit when v(SLEEP)=$&vhalf fall=1
+let tcheck = texit + 200e-9
+meas tran vdd_at find v(VDD) at=$&tcheck
+meas tran vm_at find v(xdut.vm) at=$&tcheck
+meas tran vsl_at find v(xdut.vsl) at=$&tcheck
+let header_error = vdd_at - vm_at
+let rail_error_mv = vsl_at * 1000
+if header_error gt vsl_at
+  let rail_error_mv = header_error * 1000
+end
+print idd_ua bias_min_mv bias_settled_mv rail_error_mv
+.endc
+
+.end

@@ -1,0 +1,141 @@
+.. ------------------------------------------------------------------------------
+.. design_review.rst    Design review findings, fixes and coverage
+.. ------------------------------------------------------------------------------
+
+======================
+Zebret design review
+======================
+
+1 Findings on the plan
+======================
+
+The plan was reviewed before design work by reviewers who saw only the
+specification and the plan. Each finding below has its failing case, its
+severity, the fix that was written into the design, and the test or run that
+covers it. A status of *covered* means that the named test or run exists in this
+change and was run; *planned* names where it will be added.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, status
+   * - DR-1
+     - An access started on the edge where ISOLATE begins is cut short by iso
+       and half written
+     - high
+     - access_control registers CE and WE with iso as it was before the edge,
+       and the registered enables hold for the whole cycle
+     - retention bench writes its last row on the ISOLATE edge and reads it
+       after wake (covered at tt); pulse-width check in the sequencer bench
+       (planned with the self-checking bench)
+   * - DR-2
+     - Header OTA starved at 1.62 V with a pfet_01v8 mirror; footer tail
+       starved with a pfet_01v8 input pair
+     - high
+     - pfet_01v8_lvt header mirror and footer input pair, header pass device
+       at L = 0.15 um, 4kT/q + 50 mV above saturation for every stack
+     - ``make operating-points`` at ss and sf, 1.62 V, codes 0 and 15,
+       recorded in runs/operating_points.txt; line bench at every corner in CI
+   * - DR-3
+     - Header loop slews slower than the 1 us supply edges and the bias sags
+       to 0.6 V
+     - medium
+     - 1.5 uA header tail with Cc near 1.5 pF, 2 uA bleed; retention prints
+       bias_min_mv, held at 700 mV by the project's own row
+     - retention_bias_min row at every corner (covered at tt)
+   * - DR-4
+     - Sleep entry overshoot while the pass gates slew out of cut-off
+     - medium
+     - pass gates pre-biased from a replica while reg_en and sw_on are high
+     - sleep_entry_bias (tt) and wake_entry_bias (ss) rows
+   * - DR-5
+     - A short low pulse on SLEEP reopens the switches without SETTLE
+     - medium
+     - wake latch set while SLEEP is low, cleared on entry to RETAIN
+     - sequencer RTL test with a 20 ns pulse in RETAIN (covered); retention
+       run with that pulse (planned)
+   * - DR-6
+     - Minimum bitcell fails hold SNM at fs and -40 C
+     - medium
+     - cell devices at L = 0.3 um or more
+     - snm bench, 40 samples, every corner at -40 and 125 C in CI
+   * - DR-7
+     - Heavy stability load above the pass rating
+     - medium
+     - pass devices rated for 45 uA at the trim extremes
+     - stability bench prints OTA output and pass drain-source voltage beside
+       the margin, iload 0 and 20 uA at every corner in CI
+   * - DR-8
+     - Headroom quoted at code 8 only
+     - low
+     - ratings sized at the trim extremes
+     - ``make trim-extremes``, recorded in runs/trim_extremes.txt
+   * - DR-9
+     - The stability bench cannot open the loop
+     - low
+     - sense_vsl and sense_vm are ports of regulators, joined in zebret
+     - stability bench probe between each rail and its sense port
+   * - DR-10
+     - CI time at realistic run times
+     - medium
+     - CLK stopped in RETAIN, rail benches without the periphery
+     - ``make timing`` recorded in runs/run_times.txt, and the CI wall time
+   * - DR-11
+     - Kind models alone judges no layout
+     - medium
+     - each drawn leaf gets its layout key and a configuration of kind analog
+     - planned with the drawn core
+   * - DR-12
+     - Clock power in sleep
+     - low
+     - access_control gates the periphery clock with iso
+     - sleep bench with CLK running at 10 MHz (sleep_current row, tt)
+
+2 Findings of the second review
+===============================
+
+A second reading of the plan gave four more cases. Each was run as the shortest
+simulation that shows it, or written into the design where the part is built
+in this change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, status
+   * - R2-1
+     - An address change at the falling clock edge opens the next row on
+       bitlines that still hold the last row's data
+     - high
+     - ADDR held in latches transparent only while the wordline enable is low,
+       D held in latches transparent only while the write enable is low
+     - retention bench changes ADDR and D exactly at the falling edge
+   * - R2-2
+     - SLEEP falling just before a clock edge in RETAIN drives the state
+       flip-flops through their set-up window
+     - high
+     - the wake latch reaches the state machine through two flip-flops that
+       are cleared with it on entry to RETAIN
+     - sequencer RTL test, SLEEP falling at several phases before the edge
+   * - R2-3
+     - Retention, wake and sleep current all pass if the switches never open
+     - high
+     - the benches print the settled bias before wake, held between 700 and
+       900 mV by the project's own rows
+     - retention_bias_settled, sleep_bias_settled, wake_bias_settled
+   * - R2-4
+     - Wiring on the VM and VSL pins loads the rails and takes the loops below
+       50 degrees
+     - medium
+     - about 100 kohm of res_high_po in series with each pin inside the
+       regulator cell
+     - stability bench loads both pins with 20 pF

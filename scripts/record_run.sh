@@ -1,0 +1,23 @@
+#!/usr/bin/env bash
+# ------------------------------------------------------------------------------
+# record_run.sh    Run commands and record their output and time
+# ------------------------------------------------------------------------------
+# The record keeps failures too: a command's exit status is written, not acted on.
+set -u
+
+record=$1
+shift
+mkdir -p "$(dirname "$record")"
+{
+  echo "# $(basename "$record") written by scripts/record_run.sh on $(date -u +%Y-%m-%d)"
+  echo "# host: $(nproc) cores"
+} > "$record"
+
+for command in "$@"; do
+  start=$(date +%s)
+  echo "\$ $command" >> "$record"
+  bash -c "$command" >> "$record" 2>&1
+  status=$?
+  echo "# exit status $status, $(( $(date +%s) - start )) s wall" >> "$record"
+done
+cat "$record"

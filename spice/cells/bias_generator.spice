@@ -1,0 +1,54 @@
+* ------------------------------------------------------------------------------
+* bias_generator.spice    Beta-multiplier current reference with enable
+* ------------------------------------------------------------------------------
+* Unit references for every mirror that taps this block:
+*   vbn  nfet_01v8  W = 2 um  L = 2 um  250 nA  (diode xmn1)
+*   vbp  pfet_01v8  W = 2 um  L = 2 um  250 nA  (diode xmp2)
+
+.subckt bias_generator VDD VSS reg_en vbn vbp
+
+* enable inverter
+xmi1 en_b reg_en VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ logic, minimum
+xmi2 en_b reg_en VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ logic, minimum
+
+* pfet mirror
+xmp1 vbn  vbp VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ unit, long for matching
+xmp2 vbp  vbp VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ unit, vbp reference
+
+* nfet pair, 1 : 8
+xmn1  vbn vbn VSS  VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ unit, vbn reference
+xmn2a vbp vbn nsrc VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ K = 8, repeated unit
+xmn2b vbp vbn nsrc VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ K = 8, repeated unit
+xmn2c vbp vbn nsrc VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ K = 8, repeated unit
+xmn2d vbp vbn nsrc VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ K = 8, repeated unit
+xmn2e vbp vbn nsrc VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ K = 8, repeated unit
+xmn2f vbp vbn nsrc VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ K = 8, repeated unit
+xmn2g vbp vbn nsrc VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ K = 8, repeated unit
+xmn2h vbp vbn nsrc VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ K = 8, repeated unit
+
+* degeneration resistor
+xr1 nsrc r1  VSS sky130_fd_pr__res_high_po_0p35 l=56  $ sets 250 nA
+xr2 r1   r2  VSS sky130_fd_pr__res_high_po_0p35 l=56  $ sets 250 nA
+xr3 r2   r3  VSS sky130_fd_pr__res_high_po_0p35 l=56  $ sets 250 nA
+xr4 r3   r4  VSS sky130_fd_pr__res_high_po_0p35 l=56  $ sets 250 nA
+xr5 r4   r5  VSS sky130_fd_pr__res_high_po_0p35 l=56  $ sets 250 nA
+xr6 r5   VSS VSS sky130_fd_pr__res_high_po_0p35 l=56  $ sets 250 nA
+
+* disable clamps
+xmc1 vbn en_b   VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ switch
+xmc2 vbp reg_en VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ switch
+
+* start-up
+* The start node sits at VDD while the block is off, so xms1 kicks vbp the
+* moment reg_en rises. The pull-up is as weak as the longest model bin allows
+* and still costs about 0.15 uA, which two unit copies sink once running.
+xms1  vbp   start  ssw   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  ad=0.122 as=0.122 pd=1.42 ps=1.42  $ kicks vbp low
+xms2  ssw   reg_en VSS   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ switch, no path when off
+xms3a start vbn    VSS   VSS sky130_fd_pr__nfet_01v8 w=2    l=2    ad=0.58  as=0.58  pd=4.58 ps=4.58  $ unit copy, outsinks the pull-up
+xms3b start vbn    VSS   VSS sky130_fd_pr__nfet_01v8 w=2    l=2    ad=0.58  as=0.58  pd=4.58 ps=4.58  $ unit copy, outsinks the pull-up
+xms4  start VSS    sp1   VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20   ad=0.122 as=0.122 pd=1.42 ps=1.42  $ weak pull-up, longest bin
+xms5  sp1   VSS    sp2   VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20   ad=0.122 as=0.122 pd=1.42 ps=1.42  $ weak pull-up, longest bin
+xms6  sp2   VSS    sp3   VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20   ad=0.122 as=0.122 pd=1.42 ps=1.42  $ weak pull-up, longest bin
+xms7  sp3   VSS    VDD   VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20   ad=0.122 as=0.122 pd=1.42 ps=1.42  $ weak pull-up, longest bin
+
+.ends bias_generator
