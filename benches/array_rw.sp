@@ -3,7 +3,6 @@ Array write and read back at full rails
 * array_rw.sp    Checkerboard write and read of the array
 * ------------------------------------------------------------------------------
 
-.include ../spice/bitcell_array.spice
 .include ../spice/array.spice
 
 * ------------------------------------------------------------------------------

@@ -125,7 +125,7 @@ cvslpin VSL 0 5p
 .csparam tread_at   = {tread}
 
 .save v(Q0) v(Q1) v(Q2) v(Q3) v(Q4) v(Q5) v(Q6) v(Q7) v(Q8) v(Q9) v(Q10) v(Q11)
-+ v(Q12) v(Q13) v(Q14) v(Q15) v(xdut.vm) v(xdut.vsl) v(xdut.sw_on) v(VDD)
++ v(Q12) v(Q13) v(Q14) v(Q15) v(xdut.vm_rail) v(xdut.vsl_rail) v(xdut.sw_on) v(xdut.iso) v(VDD)
 
 .tran 2n 16300n
 
@@ -133,16 +133,19 @@ cvslpin VSL 0 5p
 run
 set wr_singlescale
 set wr_vecnames
-wrdata rails.txt v(VDD) v(xdut.vm) v(xdut.vsl)
+wrdata rails.txt v(VDD) v(xdut.vm_rail) v(xdut.vsl_rail)
 
 * ------------------------------------------------------------------------------
 * Cell bias in sleep
 * ------------------------------------------------------------------------------
-let bias = v(xdut.vm) - v(xdut.vsl)
+let bias = v(xdut.vm_rail) - v(xdut.vsl_rail)
+meas tran tisolate when v(xdut.iso)=0.9 rise=1
 meas tran trelease when v(xdut.sw_on)=0.9 fall=1
 meas tran bias_lowest min bias from=$&trelease to=$&twake_at
 meas tran bias_before_wake find bias at=$&tsettle_at
 let bias_min_mv = bias_lowest * 1000
+let isolate_ns = tisolate * 1e9
+let release_ns = trelease * 1e9
 let bias_settled_mv = bias_before_wake * 1000
 
 * ------------------------------------------------------------------------------
@@ -185,7 +188,7 @@ while r < 16
   let r = r + 1
 end
 let bit_errors = wrong
-print bit_errors bias_min_mv bias_settled_mv
+print bit_errors bias_min_mv bias_settled_mv isolate_ns release_ns
 .endc
 
 .end

@@ -78,9 +78,9 @@ cvslpin VSL 0 5p
 .csparam twake_at   = {twake}
 .csparam tsettle_at = {tsettle}
 
-.save v(VDD) v(SLEEP) v(xdut.vm) v(xdut.vsl) v(xdut.sw_on) i(vsupply) i(vreference)
+.save v(VDD) v(SLEEP) v(xdut.vm_rail) v(xdut.vsl_rail) v(xdut.sw_on) i(vsupply) i(vreference)
 
-.tran 1n 8u
+.tran 2n 8u
 
 .control
 run
@@ -95,7 +95,7 @@ let idd_ua = -(ivdd_avg + ivref_avg) * 1e6
 * ------------------------------------------------------------------------------
 * Cell bias from switch release to wake
 * ------------------------------------------------------------------------------
-let bias = v(xdut.vm) - v(xdut.vsl)
+let bias = v(xdut.vm_rail) - v(xdut.vsl_rail)
 meas tran trelease when v(xdut.sw_on)=0.9 fall=1
 meas tran bias_lowest min bias from=$&trelease to=$&twake_at
 meas tran bias_before_wake find bias at=$&tsettle_at
@@ -109,8 +109,8 @@ let vhalf = v(VDD)[0] / 2
 meas tran texit when v(SLEEP)=$&vhalf fall=1
 let tcheck = texit + 200e-9
 meas tran vdd_at find v(VDD) at=$&tcheck
-meas tran vm_at find v(xdut.vm) at=$&tcheck
-meas tran vsl_at find v(xdut.vsl) at=$&tcheck
+meas tran vm_at find v(xdut.vm_rail) at=$&tcheck
+meas tran vsl_at find v(xdut.vsl_rail) at=$&tcheck
 let header_error = vdd_at - vm_at
 let rail_error_mv = vsl_at * 1000
 if header_error gt vsl_at

@@ -44,7 +44,7 @@ def main(argv=None):
 
     figure, axes = pyplot.subplots(figsize=(7, 3.5), dpi=100)
     time_us = [value * 1e6 for value in columns["time"]]
-    for name, label in (("v(vdd)", "VDD"), ("v(xdut.vm)", "VM"), ("v(xdut.vsl)", "VSL")):
+    for name, label in (("v(vdd)", "VDD"), ("v(xdut.vm_rail)", "VM"), ("v(xdut.vsl_rail)", "VSL")):
         key = next((column for column in columns if column.lower() == name), None)
         if key is None:
             sys.exit(f"{found[0]}: no column {name}")

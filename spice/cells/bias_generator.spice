@@ -40,15 +40,18 @@ xmc2 vbp reg_en VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 
 
 * start-up
 * The start node sits at VDD while the block is off, so xms1 kicks vbp the
-* moment reg_en rises. The pull-up is as weak as the longest model bin allows
-* and still costs about 0.15 uA, which two unit copies sink once running.
+* moment reg_en rises. The pull-up costs about 0.15 uA, which two unit copies
+* sink once running. It is five 0.5/20 um devices, because the kit's ss models
+* of the 0.42/20 and 1/8 to 1/20 um pfets give a negative Pclm, which stops any
+* run that sets the circuit up twice (reset, or a temperature sweep).
 xms1  vbp   start  ssw   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  ad=0.122 as=0.122 pd=1.42 ps=1.42  $ kicks vbp low
 xms2  ssw   reg_en VSS   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ switch, no path when off
 xms3a start vbn    VSS   VSS sky130_fd_pr__nfet_01v8 w=2    l=2    ad=0.58  as=0.58  pd=4.58 ps=4.58  $ unit copy, outsinks the pull-up
 xms3b start vbn    VSS   VSS sky130_fd_pr__nfet_01v8 w=2    l=2    ad=0.58  as=0.58  pd=4.58 ps=4.58  $ unit copy, outsinks the pull-up
-xms4  start VSS    sp1   VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20   ad=0.122 as=0.122 pd=1.42 ps=1.42  $ weak pull-up, longest bin
-xms5  sp1   VSS    sp2   VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20   ad=0.122 as=0.122 pd=1.42 ps=1.42  $ weak pull-up, longest bin
-xms6  sp2   VSS    sp3   VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20   ad=0.122 as=0.122 pd=1.42 ps=1.42  $ weak pull-up, longest bin
-xms7  sp3   VSS    VDD   VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20   ad=0.122 as=0.122 pd=1.42 ps=1.42  $ weak pull-up, longest bin
+xms4  start VSS    sp1   VDD sky130_fd_pr__pfet_01v8 w=0.5  l=20   ad=0.145 as=0.145 pd=1.58 ps=1.58  $ weak pull-up, 1/200 in all
+xms5  sp1   VSS    sp2   VDD sky130_fd_pr__pfet_01v8 w=0.5  l=20   ad=0.145 as=0.145 pd=1.58 ps=1.58  $ weak pull-up, 1/200 in all
+xms6  sp2   VSS    sp3   VDD sky130_fd_pr__pfet_01v8 w=0.5  l=20   ad=0.145 as=0.145 pd=1.58 ps=1.58  $ weak pull-up, 1/200 in all
+xms7  sp3   VSS    sp4   VDD sky130_fd_pr__pfet_01v8 w=0.5  l=20   ad=0.145 as=0.145 pd=1.58 ps=1.58  $ weak pull-up, 1/200 in all
+xms8  sp4   VSS    VDD   VDD sky130_fd_pr__pfet_01v8 w=0.5  l=20   ad=0.145 as=0.145 pd=1.58 ps=1.58  $ weak pull-up, 1/200 in all
 
 .ends bias_generator
