@@ -7,6 +7,10 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/zebret.toml
 SEQ_NET := build/spice/sleep_sequencer.spice
 
+# Each macro transient holds about 3 GB, because every kit device instance
+# carries its own copy of the model bins, so the job count follows memory too.
+JOBS ?= $(shell $(PYTHON) -c "import os; gib = os.sysconf('SC_PAGE_SIZE') * os.sysconf('SC_PHYS_PAGES') / 2**30; print(max(1, min(len(os.sched_getaffinity(0)), int(gib // 3.5))))")
+
 export TMPDIR := /tmp
 
 .PHONY: all build retention-typical test unit rtl-test signoff pending \
@@ -48,7 +52,7 @@ signoff: build
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  echo "== signoff run $$config"; \
-	  $(SIGNOFF) run $$config || status=1; \
+	  $(SIGNOFF) run -j $(JOBS) $$config || status=1; \
 	done; exit $$status
 
 pending:

@@ -2,20 +2,18 @@
 * trim_circuit.sp    Rails in sleep for the trim procedure
 * ------------------------------------------------------------------------------
 * The trim procedure loads this circuit with the corner's header and cells, and
-* moves trim_sl, trim_vm and vdd_bench itself. The pins are read with no load
-* current, so they equal the rails behind their 100 kohm.
+* sets the codes and the supply through the sources vtrim_sl, vtrim_vm and
+* vbench. The pins are read with no load current, so they equal the rails
+* behind their 100 kohm.
 
 .include ../spice/regulators.spice
 .include ../spice/bitcell_array.spice
 
-.param trim_sl = 8
-.param trim_vm = 8
-.param vdd_bench = {vdd}
 
 * ------------------------------------------------------------------------------
 * Supplies and reference
 * ------------------------------------------------------------------------------
-vdd      VDD      0     {vdd_bench}
+vbench   VDD      0     {vdd}
 vss      VSS      0     0
 vref     vref_in  0     {vref}
 rref     vref_in  VREF  1k
@@ -33,15 +31,17 @@ xbuf_sw   swon_in  VSS VSS VDD VDD sw_on   sky130_fd_sc_hd__buf_2
 xbuf_wl   wl_in    VSS VSS VDD VDD wl      sky130_fd_sc_hd__buf_2
 xbuf_pchg pchg_in  VSS VSS VDD VDD pchg_b  sky130_fd_sc_hd__buf_2
 
-* trim codes
-esl0 sl0_in 0 VDD 0 {floor(trim_sl/1) - 2*floor(trim_sl/2)}
-esl1 sl1_in 0 VDD 0 {floor(trim_sl/2) - 2*floor(trim_sl/4)}
-esl2 sl2_in 0 VDD 0 {floor(trim_sl/4) - 2*floor(trim_sl/8)}
-esl3 sl3_in 0 VDD 0 {floor(trim_sl/8) - 2*floor(trim_sl/16)}
-evm0 vm0_in 0 VDD 0 {floor(trim_vm/1) - 2*floor(trim_vm/2)}
-evm1 vm1_in 0 VDD 0 {floor(trim_vm/2) - 2*floor(trim_vm/4)}
-evm2 vm2_in 0 VDD 0 {floor(trim_vm/4) - 2*floor(trim_vm/8)}
-evm3 vm3_in 0 VDD 0 {floor(trim_vm/8) - 2*floor(trim_vm/16)}
+* trim codes, one source a rail
+vtrim_sl code_sl 0 8
+vtrim_vm code_vm 0 8
+bsl0 sl0_in 0 v = v(VDD) * (floor(v(code_sl)/1) - 2*floor(v(code_sl)/2))
+bsl1 sl1_in 0 v = v(VDD) * (floor(v(code_sl)/2) - 2*floor(v(code_sl)/4))
+bsl2 sl2_in 0 v = v(VDD) * (floor(v(code_sl)/4) - 2*floor(v(code_sl)/8))
+bsl3 sl3_in 0 v = v(VDD) * (floor(v(code_sl)/8) - 2*floor(v(code_sl)/16))
+bvm0 vm0_in 0 v = v(VDD) * (floor(v(code_vm)/1) - 2*floor(v(code_vm)/2))
+bvm1 vm1_in 0 v = v(VDD) * (floor(v(code_vm)/2) - 2*floor(v(code_vm)/4))
+bvm2 vm2_in 0 v = v(VDD) * (floor(v(code_vm)/4) - 2*floor(v(code_vm)/8))
+bvm3 vm3_in 0 v = v(VDD) * (floor(v(code_vm)/8) - 2*floor(v(code_vm)/16))
 xbuf_sl0 sl0_in VSS VSS VDD VDD trim_sl0 sky130_fd_sc_hd__buf_2
 xbuf_sl1 sl1_in VSS VSS VDD VDD trim_sl1 sky130_fd_sc_hd__buf_2
 xbuf_sl2 sl2_in VSS VSS VDD VDD trim_sl2 sky130_fd_sc_hd__buf_2

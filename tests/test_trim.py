@@ -216,7 +216,7 @@ def test_runner_fails_on_a_missing_node(tmp_path):
 
 def test_runner_fails_on_a_broken_circuit(tmp_path):
     circuit = tmp_path / "broken.sp"
-    circuit.write_text((CASES / "trim_divider.sp").read_text().replace("vsl_drive", "vsl_drive sl_top"))
+    circuit.write_text((CASES / "trim_divider.sp").read_text().replace("bsl_drive", "bsl_drive sl_top"))
     process, figures = run_trim(tmp_path, circuit, temp=27, vdd=1.8)
     assert process.returncode != 0
     assert "code_sl" not in figures

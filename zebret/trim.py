@@ -133,7 +133,7 @@ BG_RUNNING = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_bool, ctypes.c_int, ctypes.
 
 
 class Ngspice:
-    """One ngspice session; the mismatch draw holds across alterparam and reset."""
+    """One ngspice session; the mismatch draw holds across alter and temperature sweeps."""
 
     def __init__(self, library=LIBNGSPICE, log=None):
         self.lines = []
@@ -204,10 +204,11 @@ class TrimResult:
 
 def measure(session, vm_node, vsl_node, temp, vdd, code_sl, code_vm):
     """Rails in volts at one temperature, supply and pair of codes."""
-    session.command(f"alterparam trim_sl={code_sl}")
-    session.command(f"alterparam trim_vm={code_vm}")
-    session.command(f"alterparam vdd_bench={vdd}")
-    session.command("reset")
+    # The codes and the supply are DC sources of the circuit, altered in place.
+    # A reset would parse the whole deck again, which is most of a run's time.
+    session.command(f"alter vtrim_sl dc = {code_sl}")
+    session.command(f"alter vtrim_vm dc = {code_vm}")
+    session.command(f"alter vbench dc = {vdd}")
 
     # A one-point temperature sweep sets every device to temp, whatever the
     # deck's .temp says, and leaves the rest of the circuit as loaded.
@@ -264,7 +265,7 @@ def environment(name):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m zebret.trim",
                                      description="Trim VSL and VM, then check the cell bias at the corner")
-    parser.add_argument("--circuit", required=True, help="bench circuit with trim_sl, trim_vm and vdd_bench")
+    parser.add_argument("--circuit", required=True, help="bench circuit with the DC sources vtrim_sl, vtrim_vm and vbench")
     parser.add_argument("--vm", required=True, help="VM node")
     parser.add_argument("--vsl", required=True, help="VSL node")
     parser.add_argument("--library", default=LIBNGSPICE)
