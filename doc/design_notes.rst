@@ -100,3 +100,15 @@ Macro rails shorted to their pins.
    pins. SPICE names ignore case, so the 100 kohm pin resistors were bypassed
    and the pins' capacitance sat on the rails. The rails are vm_rail and
    vsl_rail.
+
+SETTLE one cycle short in the macro transient.
+   With a time step of up to 10 ns, ngspice stepped across a clock edge in
+   0.5 ns, overshot CLK to 2.0 V and clocked the sequencer's counter twice, so
+   the switches opened after 15 SETTLE cycles. The counter was right in every
+   cycle with steps of at most 2 ns, and the macro benches use that bound.
+
+Eight macro transients exhaust the memory.
+   Every kit device instance carries its own copy of the model bins, so one
+   macro transient holds about 2.8 GB, and eight at once were stopped by the
+   kernel. make test runs signoff with as many jobs as fit in memory at 3.2 GB
+   a job.
