@@ -14,7 +14,7 @@ JOBS ?= $(shell $(PYTHON) -c "import os; gib = os.sysconf('SC_PAGE_SIZE') * os.s
 export TMPDIR := /tmp
 
 .PHONY: all build retention-typical test unit rtl-test signoff pending \
-        operating-points trim-extremes timing clean
+        operating-points trim-extremes array-check timing clean
 
 # ------------------------------------------------------------------------------
 # Main job: retention at the typical corner
@@ -61,21 +61,27 @@ pending:
 # ------------------------------------------------------------------------------
 # Recorded runs outside CI
 # ------------------------------------------------------------------------------
-# Each writes its output under runs/, failures included.
+# Each writes its output under runs/, failures included. Two jobs keep the
+# memory of a run beside CI's.
+RUN_JOBS ?= 2
 
 operating-points: build
 	scripts/record_run.sh runs/operating_points.txt \
-	  "$(SIGNOFF) sim $(CONFIG) regulators_op --corner ss,sf --at vdd=1.62 --at trim_sl=0,15 --at trim_vm=0,15"
+	  "$(SIGNOFF) sim -j $(RUN_JOBS) $(CONFIG) regulators_op --corner ss,sf --at vdd=1.62 --at trim_sl=0,15 --at trim_vm=0,15"
 
 trim-extremes: build
 	scripts/record_run.sh runs/trim_extremes.txt \
-	  "$(SIGNOFF) sim $(CONFIG) line stability --corner sf --at temp=125 --at vdd=1.62 --at trim_vm=15" \
-	  "$(SIGNOFF) sim $(CONFIG) line stability --corner ff --at trim_sl=0"
+	  "$(SIGNOFF) sim -j $(RUN_JOBS) $(CONFIG) line stability --corner sf --at temp=125 --at trim_vm=15" \
+	  "$(SIGNOFF) sim -j $(RUN_JOBS) $(CONFIG) line stability --corner ff --at trim_sl=0"
+
+array-check: build
+	scripts/record_run.sh runs/array_rw.txt \
+	  "$(SIGNOFF) sim -j $(RUN_JOBS) $(CONFIG) array_rw --corner tt,ss"
 
 timing: build
 	scripts/record_run.sh runs/run_times.txt \
-	  "$(SIGNOFF) sim $(CONFIG) retention --corner tt --at pattern=0" \
-	  "$(SIGNOFF) sim $(CONFIG) trim --corner ss --samples 2"
+	  "$(SIGNOFF) sim -j $(RUN_JOBS) $(CONFIG) retention --corner tt --at pattern=0" \
+	  "$(SIGNOFF) sim -j $(RUN_JOBS) $(CONFIG) trim --corner ss --samples 2"
 
 clean:
 	rm -rf build
