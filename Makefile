@@ -8,8 +8,8 @@ CONFIG  := signoff/zebret.toml
 SEQ_NET := build/spice/sleep_sequencer.spice
 
 # Each macro transient holds about 3 GB, because every kit device instance
-# carries its own copy of the model bins, so the job count follows memory too, at 3.2 GB a job.
-JOBS ?= $(shell $(PYTHON) -c "import os; gib = os.sysconf('SC_PAGE_SIZE') * os.sysconf('SC_PHYS_PAGES') / 2**30; print(max(1, min(len(os.sched_getaffinity(0)), int(gib // 3.2))))")
+# carries its own copy of the model bins, so the job count follows memory too, at 3.5 GB a job.
+JOBS ?= $(shell $(PYTHON) -c "import os; gib = os.sysconf('SC_PAGE_SIZE') * os.sysconf('SC_PHYS_PAGES') / 2**30; print(max(1, min(len(os.sched_getaffinity(0)), int(gib // 3.5))))")
 
 export TMPDIR := /tmp
 

@@ -110,5 +110,15 @@ SETTLE one cycle short in the macro transient.
 Eight macro transients exhaust the memory.
    Every kit device instance carries its own copy of the model bins, so one
    macro transient holds about 2.8 GB, and eight at once were stopped by the
-   kernel. make test runs signoff with as many jobs as fit in memory at 3.2 GB
+   kernel. make test runs signoff with as many jobs as fit in memory at 3.5 GB
    a job.
+
+Cell bias undershoot after switch release.
+   While VM falls from VDD on the bleed after the switches open, the saturated
+   header OTA winds its pass gate up to VDD, and once VM reaches its target the
+   gate must slew about 0.8 V back through the Miller capacitor while VM keeps
+   falling. The bias bottoms at 629 mV at ss and -40 C. A minimum-current clamp
+   on each pass gate, which holds the pass near its operating point while the
+   OTA is saturated, gave 747 mV at ss in a bench of its own; it is not yet in
+   the product, because it has not been run over the corners, and the two rows
+   it mends are listed in signoff/pending.

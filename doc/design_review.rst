@@ -30,8 +30,9 @@ change and was run; *planned* names where it will be added.
      - high
      - access_control registers CE and WE with iso as it was before the edge,
        and the registered enables hold for the whole cycle
-     - retention bench writes its last row on the ISOLATE edge and reads it
-       after wake (covered at tt); pulse-width check in the sequencer bench
+     - retention bench writes its last row on the ISOLATE edge (iso rises
+       at 1750.8 ns, the last write edge) and reads it after wake, every
+       corner in CI (covered); pulse-width check in the sequencer bench
        (planned with the self-checking bench)
    * - DR-2
      - Header OTA starved at 1.62 V with a pfet_01v8 mirror; footer tail
@@ -40,30 +41,36 @@ change and was run; *planned* names where it will be added.
      - pfet_01v8_lvt header mirror and footer input pair, header pass device
        at L = 0.15 um, 4kT/q + 50 mV above saturation for every stack
      - ``make operating-points`` at ss and sf, 1.62 V, codes 0 and 15,
-       recorded in runs/operating_points.txt; line bench at every corner in CI
+       recorded in runs/operating_points.txt (covered, every stack above its
+       floor); line bench at every corner in CI
    * - DR-3
      - Header loop slews slower than the 1 us supply edges and the bias sags
        to 0.6 V
      - medium
      - 1.5 uA header tail with Cc near 1.5 pF, 2 uA bleed; retention prints
        bias_min_mv, held at 700 mV by the project's own row
-     - retention_bias_min row at every corner (covered at tt)
+     - retention_bias_min row at every corner (covered; missed at ss and fs
+       by the entry undershoot of DR-4, listed in signoff/pending)
    * - DR-4
      - Sleep entry overshoot while the pass gates slew out of cut-off
      - medium
      - pass gates pre-biased from a replica while reg_en and sw_on are high
-     - sleep_entry_bias (tt) and wake_entry_bias (ss) rows
+     - sleep_entry_bias (tt, met at 711.7 mV) and wake_entry_bias (ss,
+       missed at 628.9 mV, listed in signoff/pending): the pre-bias holds the
+       gates, but the saturated header OTA winds its gate to VDD while VM
+       falls on the bleed
    * - DR-5
      - A short low pulse on SLEEP reopens the switches without SETTLE
      - medium
      - wake latch set while SLEEP is low, cleared on entry to RETAIN
      - sequencer RTL test with a 20 ns pulse in RETAIN (covered); retention
-       run with that pulse (planned)
+       run with that pulse (planned, listed in signoff/pending)
    * - DR-6
      - Minimum bitcell fails hold SNM at fs and -40 C
      - medium
      - cell devices at L = 0.3 um or more
-     - snm bench, 40 samples, every corner at -40 and 125 C in CI
+     - snm bench, 40 samples, every corner at -40 and 125 C in CI (covered,
+       worst 207.5 mV at sf and -40 C)
    * - DR-7
      - Heavy stability load above the pass rating
      - medium
@@ -74,7 +81,8 @@ change and was run; *planned* names where it will be added.
      - Headroom quoted at code 8 only
      - low
      - ratings sized at the trim extremes
-     - ``make trim-extremes``, recorded in runs/trim_extremes.txt
+     - ``make trim-extremes``, recorded in runs/trim_extremes.txt (covered,
+       line 17.1 mV at ff and 125 C with TRIM_SL = 0)
    * - DR-9
      - The stability bench cannot open the loop
      - low
@@ -84,7 +92,8 @@ change and was run; *planned* names where it will be added.
      - CI time at realistic run times
      - medium
      - CLK stopped in RETAIN, rail benches without the periphery
-     - ``make timing`` recorded in runs/run_times.txt, and the CI wall time
+     - runs/run_times.md and runs/ci_time.md (covered; CI took 72 minutes
+       against the 30 budgeted, listed in signoff/pending)
    * - DR-11
      - Kind models alone judges no layout
      - medium
@@ -94,7 +103,8 @@ change and was run; *planned* names where it will be added.
      - Clock power in sleep
      - low
      - access_control gates the periphery clock with iso
-     - sleep bench with CLK running at 10 MHz (sleep_current row, tt)
+     - sleep bench with CLK running at 10 MHz (sleep_current row, tt, met at
+       6.59 uA)
 
 2 Findings of the second review
 ===============================
@@ -119,23 +129,28 @@ in this change.
      - ADDR held in latches transparent only while the wordline enable is low,
        D held in latches transparent only while the write enable is low
      - retention bench changes ADDR and D exactly at the falling edge
+       (covered); benches/array_rw.sp reads two rows back to back
+       (runs/array_rw.md)
    * - R2-2
      - SLEEP falling just before a clock edge in RETAIN drives the state
        flip-flops through their set-up window
      - high
      - the wake latch reaches the state machine through two flip-flops that
        are cleared with it on entry to RETAIN
-     - sequencer RTL test, SLEEP falling at several phases before the edge
+     - sequencer RTL test, SLEEP falling at eight phases before the edge
+       (covered)
    * - R2-3
      - Retention, wake and sleep current all pass if the switches never open
      - high
      - the benches print the settled bias before wake, held between 700 and
        900 mV by the project's own rows
      - retention_bias_settled, sleep_bias_settled, wake_bias_settled
+       (covered, 792 to 814 mV)
    * - R2-4
      - Wiring on the VM and VSL pins loads the rails and takes the loops below
        50 degrees
      - medium
      - about 100 kohm of res_high_po in series with each pin inside the
        regulator cell
-     - stability bench loads both pins with 20 pF
+     - stability bench loads both pins with 20 pF (covered, both margins
+       86 degrees or more at every corner)

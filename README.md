@@ -45,7 +45,47 @@ The ports are listed below. Digital ports are 1.8 V CMOS levels on VDD.
 
 ## 3 Results
 
-RESULTS_TABLE
+The table below gives every row of the specification and of the project, its
+limit, the worst figure and where it was found. Every figure is from the
+schematic (no layout is drawn yet), from `bash .ci/run` on a clean clone of the
+first cut on 2026-12-23 (runs/ci_time.md) unless the last column says
+otherwise. Rows marked open are listed in signoff/pending.
+
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| retention_typical, bit errors | 0 | see note 1 | tt, patterns 0 and 1 | see note 1 |
+| retention, bit errors | 0 | 0 in the 4 runs that finished | fs 0 and 1, ss 1, sf 1; ff 0 in a `signoff sim` run of the same commit | see note 1 |
+| retention_bias_min | 700 mV or more | 638 mV | ss (fs 678 mV) | open |
+| retention_bias_settled | 700 to 900 mV | 792 to 814 mV | fs and ff | met where run |
+| line_regulation | 20 mV or less | 7.4 mV | tt, 125 C | met |
+| trim, after trim | 30 mV or less | 17.9 mV | ff, 125 C, 40 samples a condition | met |
+| trim_spread_before (stretch) | none | 39.3 mV | ff, 125 C | measured |
+| hold_snm | 80 mV or more | 207.5 mV | sf, -40 C, 40 samples | met |
+| footer_phase_margin | 50 deg or more | 87.6 deg | tt, iload 0 | met |
+| header_phase_margin | 50 deg or more | 86.1 deg | tt, iload 0 | met |
+| bias_startup | 1.0 us or less | 0.0097 us | ss, -40 C | met |
+| wake, rail error after 200 ns | 20 mV or less | 0.49 mV | ss | met |
+| sleep_current | 10 uA or less | 6.59 uA | tt | met |
+| sleep_current_hot (stretch) | 20 uA or less | 9.47 uA | ff | met |
+| sleep_bias_settled | 700 to 900 mV | 795.9 mV | tt | met |
+| wake_bias_settled | 700 to 900 mV | 793.3 mV | ss | met |
+| sleep_entry_bias | 700 mV or more | 711.7 mV | tt | met |
+| wake_entry_bias | 700 mV or more | 628.9 mV | ss | open |
+| model_agreement, ripple_rejection | 10 mV, 30 dB | not built | | open |
+| sequencer_bench, sequencer_reset, sequencer routing and slack | 0, 0, 0, 0 ns | not built | | open |
+
+Note 1. In that run six retention transients (tt 0 and 1, ff 1, sf 0, ss 0)
+were stopped by the kernel for lack of memory, so the retention rows at those
+points have no figure from it. At tt both patterns read back with no bit error
+in a `signoff sim` run of an earlier state of the benches, whose 10 ns time step
+was later found to count one SETTLE cycle short (doc/design_notes.rst). The CI
+of this commit runs all ten with fewer jobs at once.
+
+The sequencer's RTL test passes 196 checks and catches each of its four planted
+bugs (runs/sequencer_rtl_mutations.md). The operating points of DR-2 keep every
+stack above its saturation floor at ss and sf with codes 0 and 15
+(runs/operating_points.txt), and the trim extremes of DR-8 meet the line and
+phase-margin rows (runs/trim_extremes.txt).
 
 ## 4 Use
 
