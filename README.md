@@ -47,16 +47,18 @@ The ports are listed below. Digital ports are 1.8 V CMOS levels on VDD.
 
 The table below gives every row of the specification and of the project, its
 limit, the worst figure and where it was found. Every figure is from the
-schematic (no layout is drawn yet), from `bash .ci/run` on a clean clone of the
-first cut on 2026-12-23 (runs/ci_time.md) unless the last column says
-otherwise. Rows marked open are listed in signoff/pending.
+schematic, because no layout is drawn yet. The retention rows come from
+`bash .ci/run` on a clean clone of this commit's parent on 2026-12-23, the rest
+from the run before it on a clean clone of the first cut (runs/ci_time.md),
+whose benches and cells were the same. Rows marked open are listed in
+signoff/pending.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| retention_typical, bit errors | 0 | see note 1 | tt, patterns 0 and 1 | see note 1 |
-| retention, bit errors | 0 | 0 in the 4 runs that finished | fs 0 and 1, ss 1, sf 1; ff 0 in a `signoff sim` run of the same commit | see note 1 |
-| retention_bias_min | 700 mV or more | 638 mV | ss (fs 678 mV) | open |
-| retention_bias_settled | 700 to 900 mV | 792 to 814 mV | fs and ff | met where run |
+| retention_typical, bit errors | 0 | 0 | tt, patterns 0 and 1 | met |
+| retention, bit errors | 0 | 0 | tt, ss, ff, fs and sf, patterns 0 and 1 | met |
+| retention_bias_min | 700 mV or more | 637.8 mV | ss (fs 678.4 mV, tt 717.0 mV) | open |
+| retention_bias_settled | 700 to 900 mV | 791.9 to 813.7 mV | fs and ff | met |
 | line_regulation | 20 mV or less | 7.4 mV | tt, 125 C | met |
 | trim, after trim | 30 mV or less | 17.9 mV | ff, 125 C, 40 samples a condition | met |
 | trim_spread_before (stretch) | none | 39.3 mV | ff, 125 C | measured |
@@ -73,13 +75,6 @@ otherwise. Rows marked open are listed in signoff/pending.
 | wake_entry_bias | 700 mV or more | 628.9 mV | ss | open |
 | model_agreement, ripple_rejection | 10 mV, 30 dB | not built | | open |
 | sequencer_bench, sequencer_reset, sequencer routing and slack | 0, 0, 0, 0 ns | not built | | open |
-
-Note 1. In that run six retention transients (tt 0 and 1, ff 1, sf 0, ss 0)
-were stopped by the kernel for lack of memory, so the retention rows at those
-points have no figure from it. At tt both patterns read back with no bit error
-in a `signoff sim` run of an earlier state of the benches, whose 10 ns time step
-was later found to count one SETTLE cycle short (doc/design_notes.rst). The CI
-of this commit runs all ten with fewer jobs at once.
 
 The sequencer's RTL test passes 196 checks and catches each of its four planted
 bugs (runs/sequencer_rtl_mutations.md). The operating points of DR-2 keep every
