@@ -13,7 +13,11 @@ Zebret sleep current and wake bench
 * ------------------------------------------------------------------------------
 * SLEEP rises at 320 ns and RETAIN is reached near 2.3 us. The current is
 * averaged over 5 to 7 us with CLK running at 10 MHz, and SLEEP falls at 7.5 us.
+* ADDR and D sit at mid-supply from 1 to 7.3 us, as a bus left floating in
+* sleep would.
 .param tsleep  = 320n
+.param tfloat  = 1u
+.param tdrive  = 7300n
 .param tfrom   = 5u
 .param tto     = 7u
 .param twake   = 7500n
@@ -44,11 +48,34 @@ xslpbuf sleep_src 0 0 VIO VIO SLEEP sky130_fd_sc_hd__buf_1
 * idle access pins, trim code 8 on both rails
 xtie 0 0 VIO VIO tie_hi tie_lo sky130_fd_sc_hd__conb_1
 
+* address and data bus, released to mid-supply in sleep
+vbus bus_src 0 pwl(0 0 {tfloat} 0 {tfloat + tr} {vdd / 2} {tdrive} {vdd / 2} {tdrive + tr} 0)
+rbus_a0   bus_src A0   10k
+rbus_a1   bus_src A1   10k
+rbus_a2   bus_src A2   10k
+rbus_a3   bus_src A3   10k
+rbus_d0   bus_src D0   10k
+rbus_d1   bus_src D1   10k
+rbus_d2   bus_src D2   10k
+rbus_d3   bus_src D3   10k
+rbus_d4   bus_src D4   10k
+rbus_d5   bus_src D5   10k
+rbus_d6   bus_src D6   10k
+rbus_d7   bus_src D7   10k
+rbus_d8   bus_src D8   10k
+rbus_d9   bus_src D9   10k
+rbus_d10  bus_src D10  10k
+rbus_d11  bus_src D11  10k
+rbus_d12  bus_src D12  10k
+rbus_d13  bus_src D13  10k
+rbus_d14  bus_src D14  10k
+rbus_d15  bus_src D15  10k
+
 * ------------------------------------------------------------------------------
 * Macro and output loads
 * ------------------------------------------------------------------------------
-xdut VDD 0 VREF CLK RST_N SLEEP READY tie_lo tie_lo tie_lo tie_lo tie_lo tie_lo
-+ tie_lo tie_lo tie_lo tie_lo tie_lo tie_lo tie_lo tie_lo tie_lo tie_lo tie_lo tie_lo tie_lo tie_lo tie_lo tie_lo
+xdut VDD 0 VREF CLK RST_N SLEEP READY tie_lo tie_lo A0 A1 A2 A3
++ D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
 + Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15
 + tie_lo tie_lo tie_lo tie_hi tie_lo tie_lo tie_lo tie_hi VM VSL zebret
 
@@ -78,7 +105,7 @@ cvslpin VSL 0 5p
 .csparam twake_at   = {twake}
 .csparam tsettle_at = {tsettle}
 
-.save v(VDD) v(SLEEP) v(xdut.vm_rail) v(xdut.vsl_rail) v(xdut.sw_on) i(vsupply) i(vreference)
+.save v(VDD) v(SLEEP) v(A0) v(D0) v(xdut.vm_rail) v(xdut.vsl_rail) v(xdut.sw_on) i(vsupply) i(vreference)
 
 .tran 2n 8u
 
@@ -91,6 +118,11 @@ run
 meas tran ivdd_avg avg i(vsupply) from=$&tfrom_at to=$&tto_at
 meas tran ivref_avg avg i(vreference) from=$&tfrom_at to=$&tto_at
 let idd_ua = -(ivdd_avg + ivref_avg) * 1e6
+
+* bus level over the same window
+meas tran address_avg avg v(A0) from=$&tfrom_at to=$&tto_at
+meas tran data_avg avg v(D0) from=$&tfrom_at to=$&tto_at
+let bus_mid_pct = 100 * (address_avg + data_avg) / (2 * v(VDD)[0])
 
 * ------------------------------------------------------------------------------
 * Cell bias from switch release to wake
@@ -111,12 +143,16 @@ let tcheck = texit + 200e-9
 meas tran vdd_at find v(VDD) at=$&tcheck
 meas tran vm_at find v(xdut.vm_rail) at=$&tcheck
 meas tran vsl_at find v(xdut.vsl_rail) at=$&tcheck
-let header_error = vdd_at - vm_at
-let rail_error_mv = vsl_at * 1000
-if header_error gt vsl_at
-  let rail_error_mv = header_error * 1000
+* Both errors are magnitudes, so a rail beyond its supply counts as an error too.
+let header_error = abs(vdd_at - vm_at)
+let footer_error = abs(vsl_at)
+let rail_error = footer_error
+if header_error gt footer_error
+  let rail_error = header_error
 end
-print idd_ua bias_min_mv bias_settled_mv rail_error_mv
+let rail_error_mv = rail_error * 1000
+let rail_error_uv = rail_error * 1e6
+print idd_ua bus_mid_pct bias_min_mv bias_settled_mv rail_error_mv rail_error_uv
 .endc
 
 .end

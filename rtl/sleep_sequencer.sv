@@ -32,6 +32,7 @@ module sleep_sequencer (
 
   logic sleep_meta;
   logic sleep_sync;
+  logic sleep_delayed;
   logic wake_latch;
   logic wake_meta;
   logic wake_sync;
@@ -51,8 +52,16 @@ module sleep_sequencer (
   // Wake latch
   // A flip-flop with asynchronous set stands in for the latch. SLEEP low sets
   // it without a clock, and reset sets it too so that it is never unknown.
-  // Only the edge that enters RETAIN clears it.
-  assign latch_set_n = sleep & rst_n;
+  // Only the edge that enters RETAIN clears it. The set also waits for a copy
+  // of SLEEP delayed by a kit cell (0.5 ns at tt, 1 ns at ss), so a shorter
+  // low pulse never reaches SET_B as a runt. The cell is placed by hand
+  // because synthesis would fold the OR away.
+  sky130_fd_sc_hd__dlygate4sd3_1 sleep_delay (
+    .A (sleep),
+    .X (sleep_delayed)
+  );
+
+  assign latch_set_n = (sleep | sleep_delayed) & rst_n;
 
   always_ff @(posedge clk or negedge latch_set_n)
     if (!latch_set_n)

@@ -2,7 +2,7 @@
 * access_control.spice    Access enables and timing from CLK
 * ------------------------------------------------------------------------------
 
-.subckt access_control VDD VSS CLK CE WE iso wlen pchg_b saen wen
+.subckt access_control VDD VSS CLK CE WE iso wlen pchg_b saen wen iso_pins
 
 * clock gate
 * The gate's latch holds iso as it was before the rising edge, so iso arriving
@@ -10,6 +10,14 @@
 * periphery clock stays low.
 Xiso_inv  iso         VSS  VSS  VDD  VDD  iso_b  sky130_fd_sc_hd__inv_1
 Xgate     CLK  iso_b  VSS  VSS  VDD  VDD  gclk   sky130_fd_sc_hd__dlclkp_1
+
+* pin isolation enable
+* iso rises just after the edge that captures the last access, so the pins are
+* isolated only once gclk has fallen and the address and data latches have
+* closed. gclk stays low in sleep, so the latch is transparent there and
+* releases the pins as soon as iso falls on wake.
+Xiso_hold  iso       gclk  VSS  VSS  VDD  VDD  iso_held  sky130_fd_sc_hd__dlxtn_1
+Xiso_buf   iso_held  VSS   VSS  VDD  VDD  iso_pins       sky130_fd_sc_hd__buf_2
 
 * enable registers
 Xce_reg  gclk  CE  VSS  VSS  VDD  VDD  ce_r  sky130_fd_sc_hd__dfxtp_1

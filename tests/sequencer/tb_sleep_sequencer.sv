@@ -20,8 +20,17 @@ module tb_sleep_sequencer;
   localparam logic [3:0] OUT_RETAIN  = 4'b1100;
   localparam logic [3:0] OUT_WAKING  = 4'b1110;
 
-  localparam realtime PERIOD   = 100.0;
+  localparam realtime PERIOD    = 100.0;
   localparam int      MAX_TRACE = 4096;
+
+  // Response to SLEEP, after the delay cell and the unit delay of the
+  // kit's flip-flop models in the gate run
+  localparam realtime RESPONSE = 2.5;
+
+  // A SLEEP low pulse shorter than the delay cell, which the RTL run must
+  // ignore. The kit's functional models give the delay cell no delay, so the
+  // gate run leaves this check out.
+  localparam realtime RUNT = 0.3;
 
   logic clk = 1'b0;
   logic rst_n;
@@ -108,9 +117,11 @@ module tb_sleep_sequencer;
     end
   end
 
-  // Switch openings
+  // Switch openings and closings
   int sw_on_falls = 0;
+  int sw_on_rises = 0;
   always @(negedge sw_on) sw_on_falls++;
+  always @(posedge sw_on) sw_on_rises++;
 
   // ---------------------------------------------------------------------------
   // Helpers
@@ -169,17 +180,18 @@ module tb_sleep_sequencer;
   // Sequences
   // ---------------------------------------------------------------------------
 
-  realtime phases [8] = '{0.0, 0.001, 0.02, 0.1, 0.5, 2.0, 10.0, 49.0};
+  realtime phases [10] = '{0.0, 0.001, 0.02, 0.1, 0.499, 0.5, 0.501, 2.0, 10.0, 49.0};
   logic [2:0] unused_codes [3] = '{3'b100, 3'b101, 3'b111};
 
   initial begin
     int index;
     int falls_before;
+    int rises_before;
 
     // Reset
     // rst_n starts unknown so that its fall at time zero is an event.
     rst_n = 1'b0;
-    #1;
+    #(1.0 + RESPONSE);
     check(!unknown({iso, reg_en, sw_on, ready}), "outputs known in reset");
     check({iso, reg_en, sw_on, ready} === OUT_ACTIVE, "reset gives ACTIVE with the switches closed");
     cycles(2);
@@ -196,7 +208,7 @@ module tb_sleep_sequencer;
     #500;
     check(sw_on === 1'b0, "stopped clock: switches stay open in RETAIN");
     sleep = 1'b0;
-    #0.01;
+    #(RESPONSE);
     check(sw_on === 1'b1, "stopped clock: SLEEP low closes the switches at once");
     #2000;
     check(sw_on === 1'b1 && dut.state == RETAIN && iso === 1'b1 && ready === 1'b0,
@@ -226,7 +238,7 @@ module tb_sleep_sequencer;
     // Reset in RETAIN
     enter_retain("reset");
     #20 rst_n = 1'b0;
-    #0.01;
+    #(RESPONSE);
     check({iso, reg_en, sw_on, ready} === OUT_ACTIVE && dut.state == ACTIVE,
           "reset in RETAIN gives ACTIVE with the switches closed at once");
     cycles(3);
@@ -242,9 +254,9 @@ module tb_sleep_sequencer;
     @(negedge clk);
     #10 sleep = 1'b0;
     index = samples;
-    #0.01;
+    #(RESPONSE);
     check(sw_on === 1'b1, "pulse: switches close at once");
-    #19.99 sleep = 1'b1;
+    #(20.0 - RESPONSE) sleep = 1'b1;
     cycles(28);
     expect_run(index, RETAIN, OUT_WAKING, 2, 3,   "pulse: RETAIN until the latch is synchronised");
     expect_run(index, WAKE,   OUT_WAKE,   4, 4,   "pulse: whole WAKE");
@@ -252,6 +264,21 @@ module tb_sleep_sequencer;
     expect_run(index, RETAIN, OUT_RETAIN, 3, 8,   "pulse: RETAIN with the switches open again");
     check(sw_on_falls == falls_before + 1, "pulse: switches open once, after the new SETTLE");
     return_to_active("pulse");
+
+    // Runt low pulse on SLEEP in RETAIN
+`ifndef TB_GATES
+    enter_retain("runt");
+    rises_before = sw_on_rises;
+    @(negedge clk);
+    #10 sleep = 1'b0;
+    #(RUNT) sleep = 1'b1;
+    cycles(8);
+    check(sw_on_rises == rises_before && sw_on === 1'b0, "runt: switches stay open");
+    check(dut.state == RETAIN, "runt: no wake");
+    return_to_active("runt");
+`else
+    $display("runt: left out of the gate run");
+`endif
 
     // SLEEP falling close to a clock edge in RETAIN
     foreach (phases[i]) begin
@@ -262,7 +289,7 @@ module tb_sleep_sequencer;
       #(PERIOD - phases[i]);
       index = samples;
       sleep = 1'b0;
-      #0.0005;
+      #(RESPONSE);
       check(sw_on === 1'b1, {what, ": switches close at once"});
       cycles(12);
       expect_run(index, RETAIN, OUT_WAKING, 1, 3,  {what, ": RETAIN until the latch is synchronised"});
