@@ -2,19 +2,20 @@
 # Makefile    Zebret build, main job, tests and recorded runs
 # ------------------------------------------------------------------------------
 
-PYTHON  ?= python3
+VENV    := build/venv
+PYTHON  := $(VENV)/bin/python
 SIGNOFF ?= signoff
 CONFIG  := signoff/zebret.toml
 SEQ_NET := build/spice/sleep_sequencer.spice
 
 # Each macro transient holds about 3 GB, because every kit device instance
 # carries its own copy of the model bins, so the job count follows memory too, at 3.5 GB a job.
-JOBS ?= $(shell $(PYTHON) -c "import os; gib = os.sysconf('SC_PAGE_SIZE') * os.sysconf('SC_PHYS_PAGES') / 2**30; print(max(1, min(len(os.sched_getaffinity(0)), int(gib // 3.5))))")
+JOBS ?= $(shell python3 -c "import os; gib = os.sysconf('SC_PAGE_SIZE') * os.sysconf('SC_PHYS_PAGES') / 2**30; print(max(1, min(len(os.sched_getaffinity(0)), int(gib // 3.5))))")
 
 export TMPDIR := /tmp
 
-.PHONY: all build retention-typical test unit rtl-test signoff pending \
-        operating-points trim-extremes array-check timing clean
+.PHONY: all build layouts layout-png retention-typical test unit rtl-test signoff pending \
+        trim-extremes line-codes corner-crossings array-check timing clean
 
 # ------------------------------------------------------------------------------
 # Main job: retention at the typical corner
@@ -22,7 +23,7 @@ export TMPDIR := /tmp
 
 all: retention-typical
 
-retention-typical: build
+retention-typical: build $(PYTHON)
 	$(SIGNOFF) sim $(CONFIG) retention --corner tt --at pattern=0
 	$(PYTHON) -m zebret.plot_rails build/signoff/zebret.sim.retention/spec build/retention_rails.png
 
@@ -30,10 +31,33 @@ retention-typical: build
 # Build
 # ------------------------------------------------------------------------------
 
-build: $(SEQ_NET)
+# Python packages of the project, in its own environment
+$(PYTHON): requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/python -m pip install -q -r requirements.txt
+	@touch $@
+
+build: $(SEQ_NET) build/spice/array_written.inc layouts
+
+build/spice/array_written.inc: scripts/array_state.py
+	python3 scripts/array_state.py build/spice
 
 $(SEQ_NET): rtl/sleep_sequencer.sv scripts/build_sequencer.sh scripts/synth_sequencer.tcl scripts/verilog_to_spice.py
 	scripts/build_sequencer.sh $@
+
+# Drawn core, one Magic Tcl script a leaf, run from the project's root
+LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.mag,$(wildcard layout/*.tcl))
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layouts: $(LAYOUTS)
+
+build/layout/%.mag: layout/%.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null > build/layout/$*.log 2>&1 || { tail -20 build/layout/$*.log; exit 1; }
+	@test -f $@ || { echo "layout/$*.tcl wrote no $@"; exit 1; }
+
+layout-png: layouts
+	for cell in $(patsubst build/layout/%.mag,%,$(LAYOUTS)); do klayout -zz -r scripts/layout_png.py -rd cell=$$cell || exit 1; done
 
 # ------------------------------------------------------------------------------
 # Tests, as CI runs them
@@ -41,7 +65,7 @@ $(SEQ_NET): rtl/sleep_sequencer.sv scripts/build_sequencer.sh scripts/synth_sequ
 
 test: unit rtl-test signoff pending
 
-unit:
+unit: $(PYTHON)
 	$(PYTHON) -m pytest -q tests
 
 rtl-test:
@@ -65,14 +89,23 @@ pending:
 # memory of a run beside CI's.
 RUN_JOBS ?= 2
 
-operating-points: build
-	scripts/record_run.sh runs/operating_points.txt \
-	  "$(SIGNOFF) sim -j $(RUN_JOBS) $(CONFIG) regulators_op --corner ss,sf --at vdd=1.62 --at trim_sl=0,15 --at trim_vm=0,15"
-
 trim-extremes: build
 	scripts/record_run.sh runs/trim_extremes.txt \
 	  "$(SIGNOFF) sim -j $(RUN_JOBS) $(CONFIG) line stability --corner sf --at temp=125 --at trim_vm=15" \
 	  "$(SIGNOFF) sim -j $(RUN_JOBS) $(CONFIG) line stability --corner ff --at trim_sl=0"
+
+# Line regulation at the trim extremes of both rails, every corner and temperature
+line-codes: build
+	scripts/record_run.sh runs/line_codes.txt \
+	  "$(SIGNOFF) sim -j $(RUN_JOBS) $(CONFIG) line --at trim_sl=0,15 --at trim_vm=0,15"
+
+# Each block's shortest bench at the crossings of the specified ranges
+CROSSINGS := ss_cold_low,ff_hot_low,sf_cold_low,fs_hot_high,ff_rc_high,ss_rc_low
+corner-crossings: build
+	scripts/record_run.sh runs/corner_crossings.txt \
+	  "$(SIGNOFF) sim -j $(RUN_JOBS) signoff/crossings/zebret.toml startup line snm --corner $(CROSSINGS)" \
+	  "$(SIGNOFF) sim -j $(RUN_JOBS) signoff/crossings/zebret.toml stability --corner $(CROSSINGS)" \
+	  "$(SIGNOFF) sim -j $(RUN_JOBS) signoff/crossings/zebret.toml array_rw --corner $(CROSSINGS)"
 
 array-check: build
 	scripts/record_run.sh runs/array_rw.txt \

@@ -3,83 +3,48 @@ Zebret line regulation of the cell bias
 * line.sp    Cell bias over the supply range
 * ------------------------------------------------------------------------------
 
-.include ../spice/regulators.spice
-.include ../spice/bitcell_array.spice
-
-.param trim_sl = 8
-.param trim_vm = 8
+.include rails.inc
 
 * ------------------------------------------------------------------------------
-* Supplies and reference
+* Supply ramp
 * ------------------------------------------------------------------------------
-vdd      VDD      0     {vdd}
-vss      VSS      0     0
-vref     vref_in  0     {vref}
-rref     vref_in  VREF  1k
+* The array starts from its written state and settles for 15 us at 1.62 V. The
+* supply then ramps to 1.98 V over 40 us, about 50 times slower than the header
+* loop, so the ramp reads as a DC sweep.
+vdd VDD 0 pwl(0 1.62 15u 1.62 55u 1.98 60u 1.98)
 
-* ------------------------------------------------------------------------------
-* Static controls through kit buffers
-* ------------------------------------------------------------------------------
-* Logic levels follow VDD so that the sweep moves them with the supply.
-eregen   en_in    0  VDD 0 1
-eswon    swon_in  0  VDD 0 0
-ewl      wl_in    0  VDD 0 0
-epchg    pchg_in  0  VDD 0 0
-xbuf_en   en_in    VSS VSS VDD VDD reg_en  sky130_fd_sc_hd__buf_2
-xbuf_sw   swon_in  VSS VSS VDD VDD sw_on   sky130_fd_sc_hd__buf_2
-xbuf_wl   wl_in    VSS VSS VDD VDD wl      sky130_fd_sc_hd__buf_2
-xbuf_pchg pchg_in  VSS VSS VDD VDD pchg_b  sky130_fd_sc_hd__buf_2
-
-* trim codes
-esl0 sl0_in 0 VDD 0 {floor(trim_sl/1) - 2*floor(trim_sl/2)}
-esl1 sl1_in 0 VDD 0 {floor(trim_sl/2) - 2*floor(trim_sl/4)}
-esl2 sl2_in 0 VDD 0 {floor(trim_sl/4) - 2*floor(trim_sl/8)}
-esl3 sl3_in 0 VDD 0 {floor(trim_sl/8) - 2*floor(trim_sl/16)}
-evm0 vm0_in 0 VDD 0 {floor(trim_vm/1) - 2*floor(trim_vm/2)}
-evm1 vm1_in 0 VDD 0 {floor(trim_vm/2) - 2*floor(trim_vm/4)}
-evm2 vm2_in 0 VDD 0 {floor(trim_vm/4) - 2*floor(trim_vm/8)}
-evm3 vm3_in 0 VDD 0 {floor(trim_vm/8) - 2*floor(trim_vm/16)}
-xbuf_sl0 sl0_in VSS VSS VDD VDD trim_sl0 sky130_fd_sc_hd__buf_2
-xbuf_sl1 sl1_in VSS VSS VDD VDD trim_sl1 sky130_fd_sc_hd__buf_2
-xbuf_sl2 sl2_in VSS VSS VDD VDD trim_sl2 sky130_fd_sc_hd__buf_2
-xbuf_sl3 sl3_in VSS VSS VDD VDD trim_sl3 sky130_fd_sc_hd__buf_2
-xbuf_vm0 vm0_in VSS VSS VDD VDD trim_vm0 sky130_fd_sc_hd__buf_2
-xbuf_vm1 vm1_in VSS VSS VDD VDD trim_vm1 sky130_fd_sc_hd__buf_2
-xbuf_vm2 vm2_in VSS VSS VDD VDD trim_vm2 sky130_fd_sc_hd__buf_2
-xbuf_vm3 vm3_in VSS VSS VDD VDD trim_vm3 sky130_fd_sc_hd__buf_2
-
-* ------------------------------------------------------------------------------
-* Regulators, array and switches
-* ------------------------------------------------------------------------------
-xreg VDD VSS VREF reg_en sw_on trim_sl0 trim_sl1 trim_sl2 trim_sl3
-+    trim_vm0 trim_vm1 trim_vm2 trim_vm3 vsl vm vsl vm vsl_pin vm_pin regulators
-
-xarray VDD VSS pchg_b
-+      wl wl wl wl wl wl wl wl wl wl wl wl wl wl wl wl
-+      bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
-+      blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15
-+      vm vsl bitcell_array
-
-xswitch VDD VSS sw_on reg_en vm vsl sleep_switches
-
-cvmp  vm_pin  VSS 20p  $ test pad
-cvslp vsl_pin VSS 20p  $ test pad
+vjoin_f sense_vsl vsl 0
+vjoin_h sense_vm  vm  0
 
 * ------------------------------------------------------------------------------
 * Analysis
 * ------------------------------------------------------------------------------
+* Gear integration, because the trapezoidal rule rings from step to step on the
+* rails at this step size.
 .control
-save v(vm) v(vsl)
-dc vdd 1.62 1.98 0.01
+option method=gear
+tran 0.1u 60u 0 0.5u uic
 let bias = v(vm) - v(vsl)
-meas dc bias_max max bias
-meas dc bias_min min bias
-meas dc vm_min min v(vm)
-meas dc vsl_max max v(vsl)
+meas tran bias_max max bias from=15u to=60u
+meas tran bias_min min bias from=15u to=60u
+meas tran bias_start find bias at=15u
+meas tran bias_settling find bias at=12u
+let vm_error = abs(v(vm) - v(xreg.vref2))
+let vsl_error = abs(v(vsl) - v(xreg.vref1))
+meas tran vm_error_max max vm_error from=15u to=60u
+meas tran vsl_error_max max vsl_error from=15u to=60u
+let vm_error_mv = vm_error_max*1000
+let vsl_error_mv = vsl_error_max*1000
+echo "vm_error_mv = $&vm_error_mv"
+echo "vsl_error_mv = $&vsl_error_mv"
 let bias_delta_mv = (bias_max - bias_min)*1000
 let bias_mean_mv = (bias_max + bias_min)*500
+let settling_uv = abs(bias_start - bias_settling)*1e6
 echo "bias_delta_mv = $&bias_delta_mv"
 echo "bias_mean_mv = $&bias_mean_mv"
+echo "settling_uv = $&settling_uv"
 .endc
+
+.include ../build/spice/array_unresolved.inc
 
 .end

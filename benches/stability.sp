@@ -3,76 +3,25 @@ Zebret regulator loop stability
 * stability.sp    Phase margin of both rail loops
 * ------------------------------------------------------------------------------
 
-.include ../spice/regulators.spice
-.include ../spice/bitcell_array.spice
+.include rails.inc
 
-.param trim_sl = 8
-.param trim_vm = 8
-.param iload  = 0
+.param iload = 0
 
-* ------------------------------------------------------------------------------
-* Supplies and reference
-* ------------------------------------------------------------------------------
-vdd      VDD      0     {vdd}
-vss      VSS      0     0
-vref     vref_in  0     {vref}
-rref     vref_in  VREF  1k
+vdd VDD 0 {vdd}
 
 * ------------------------------------------------------------------------------
-* Static controls through kit buffers
-* ------------------------------------------------------------------------------
-eregen   en_in    0  VDD 0 1
-eswon    swon_in  0  VDD 0 0
-ewl      wl_in    0  VDD 0 0
-epchg    pchg_in  0  VDD 0 0
-xbuf_en   en_in    VSS VSS VDD VDD reg_en  sky130_fd_sc_hd__buf_2
-xbuf_sw   swon_in  VSS VSS VDD VDD sw_on   sky130_fd_sc_hd__buf_2
-xbuf_wl   wl_in    VSS VSS VDD VDD wl      sky130_fd_sc_hd__buf_2
-xbuf_pchg pchg_in  VSS VSS VDD VDD pchg_b  sky130_fd_sc_hd__buf_2
-
-* trim codes
-esl0 sl0_in 0 VDD 0 {floor(trim_sl/1) - 2*floor(trim_sl/2)}
-esl1 sl1_in 0 VDD 0 {floor(trim_sl/2) - 2*floor(trim_sl/4)}
-esl2 sl2_in 0 VDD 0 {floor(trim_sl/4) - 2*floor(trim_sl/8)}
-esl3 sl3_in 0 VDD 0 {floor(trim_sl/8) - 2*floor(trim_sl/16)}
-evm0 vm0_in 0 VDD 0 {floor(trim_vm/1) - 2*floor(trim_vm/2)}
-evm1 vm1_in 0 VDD 0 {floor(trim_vm/2) - 2*floor(trim_vm/4)}
-evm2 vm2_in 0 VDD 0 {floor(trim_vm/4) - 2*floor(trim_vm/8)}
-evm3 vm3_in 0 VDD 0 {floor(trim_vm/8) - 2*floor(trim_vm/16)}
-xbuf_sl0 sl0_in VSS VSS VDD VDD trim_sl0 sky130_fd_sc_hd__buf_2
-xbuf_sl1 sl1_in VSS VSS VDD VDD trim_sl1 sky130_fd_sc_hd__buf_2
-xbuf_sl2 sl2_in VSS VSS VDD VDD trim_sl2 sky130_fd_sc_hd__buf_2
-xbuf_sl3 sl3_in VSS VSS VDD VDD trim_sl3 sky130_fd_sc_hd__buf_2
-xbuf_vm0 vm0_in VSS VSS VDD VDD trim_vm0 sky130_fd_sc_hd__buf_2
-xbuf_vm1 vm1_in VSS VSS VDD VDD trim_vm1 sky130_fd_sc_hd__buf_2
-xbuf_vm2 vm2_in VSS VSS VDD VDD trim_vm2 sky130_fd_sc_hd__buf_2
-xbuf_vm3 vm3_in VSS VSS VDD VDD trim_vm3 sky130_fd_sc_hd__buf_2
-
-* ------------------------------------------------------------------------------
-* Regulators, array and switches
+* Loop probes and load
 * ------------------------------------------------------------------------------
 * Each loop is broken between its rail and its sense port by a probe that
 * injects a voltage (vinj) or a current (iinj), after Middlebrook.
-xreg VDD VSS VREF reg_en sw_on trim_sl0 trim_sl1 trim_sl2 trim_sl3
-+    trim_vm0 trim_vm1 trim_vm2 trim_vm3 sense_vsl sense_vm vsl vm vsl_pin vm_pin regulators
 
 vinj_f  sense_vsl vsl  dc 0 ac 0
 iinj_f  0         vsl  dc 0 ac 0
 vinj_h  sense_vm  vm   dc 0 ac 0
 iinj_h  0         vm   dc 0 ac 0
 
-xarray VDD VSS pchg_b
-+      wl wl wl wl wl wl wl wl wl wl wl wl wl wl wl wl
-+      bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
-+      blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15
-+      vm vsl bitcell_array
-
-xswitch VDD VSS sw_on reg_en vm vsl sleep_switches
-
 iextra vm vsl dc {iload}
 
-cvmp  vm_pin  VSS 20p  $ test pad
-cvslp vsl_pin VSS 20p  $ test pad
 
 * ------------------------------------------------------------------------------
 * Analysis
@@ -83,8 +32,9 @@ cvslp vsl_pin VSS 20p  $ test pad
 * injection and Ti is the ratio of the currents into the rail side and into
 * the sense side under current injection.
 .control
-save v(vm) v(vsl) v(sense_vm) v(sense_vsl) i(vinj_f) i(vinj_h)
-+    v(xreg.xfooter.gp) v(xreg.xheader.gp) v(VDD)
+* Gmin stepping can end at the unstable middle of the written cells, so it is
+* skipped. The cell count below shows which state the operating point found.
+option gminsteps=0
 op
 let footer_ota_out_v  = v(xreg.xfooter.gp)
 let footer_pass_vds_v = v(vsl)
@@ -98,6 +48,11 @@ echo "header_ota_out_v = $&header_ota_out_v"
 echo "header_pass_vds_v = $&header_pass_vds_v"
 echo "vm_v = $&vm_v"
 echo "vsl_v = $&vsl_v"
+.endc
+
+.include ../build/spice/array_unresolved.inc
+
+.control
 
 * footer loop
 alter @vinj_f[acmag] = 1

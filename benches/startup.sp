@@ -11,15 +11,18 @@ Zebret bias start-up from regulator enable
 * ------------------------------------------------------------------------------
 * Supplies and reference
 * ------------------------------------------------------------------------------
-vdd      VDD      0  {vdd}
-vref     vref_in  0  {vref}
+vdd      VDD      0     {vdd}
+vss      VSS      0     0
+vref     vref_in  0     {vref}
 rref     vref_in  VREF  1k
 
 * ------------------------------------------------------------------------------
-* Controls through kit buffers
+* Sequence through kit buffers
 * ------------------------------------------------------------------------------
+* The macro enters SETTLE: reg_en rises at 1 us with the switches closed, and
+* the switches open at 3 us as in RETAIN.
 ven      en_in    0  pwl(0 0 1u 0 1.1u {vdd})
-eswon    swon_in  0  VSS 0 1
+vswon    swon_in  0  pwl(0 {vdd} 3u {vdd} 3.1u 0)
 xbuf_en  en_in    VSS VSS VDD VDD reg_en sky130_fd_sc_hd__buf_2
 xbuf_sw  swon_in  VSS VSS VDD VDD sw_on  sky130_fd_sc_hd__buf_2
 
@@ -41,39 +44,42 @@ xbuf_vm1 vm1_in VSS VSS VDD VDD trim_vm1 sky130_fd_sc_hd__buf_2
 xbuf_vm2 vm2_in VSS VSS VDD VDD trim_vm2 sky130_fd_sc_hd__buf_2
 xbuf_vm3 vm3_in VSS VSS VDD VDD trim_vm3 sky130_fd_sc_hd__buf_2
 
-vss VSS 0 0
-
 * ------------------------------------------------------------------------------
-* Regulators and rail load
+* Regulators, switches and rail load
 * ------------------------------------------------------------------------------
 xreg VDD VSS VREF reg_en sw_on trim_sl0 trim_sl1 trim_sl2 trim_sl3
 +    trim_vm0 trim_vm1 trim_vm2 trim_vm3 vsl vm vsl vm vsl_pin vm_pin regulators
 
-* bleed, 4 x 100 kohm as in the array
-xbleed1 vm     bleed1 VSS sky130_fd_pr__res_high_po_0p35 l=99.54
-xbleed2 bleed1 bleed2 VSS sky130_fd_pr__res_high_po_0p35 l=99.54
-xbleed3 bleed2 bleed3 VSS sky130_fd_pr__res_high_po_0p35 l=99.54
-xbleed4 bleed3 vsl    VSS sky130_fd_pr__res_high_po_0p35 l=99.54
+xswitch VDD VSS sw_on reg_en vm vsl sleep_switches
 
 cvm   vm      VSS  1.5p  $ estimated rail load, array and wiring
 cvsl  vsl     VSS  1.5p  $ estimated rail load, array and wiring
+cvmp  vm_pin  VSS  20p   $ test pad
+cvslp vsl_pin VSS  20p   $ test pad
+
+.save v(reg_en) v(vm) v(vsl) v(xreg.xbias.nsrc)
 
 * ------------------------------------------------------------------------------
 * Analysis
 * ------------------------------------------------------------------------------
-* The bias current is read as the drop across the beta multiplier's resistor,
-* which carries one unit current.
+* The unit current is read as the drop across the beta multiplier's resistor,
+* and start-up is judged against an absolute 45 mV (about 80 % of the least
+* drop, at -40 C), so that a reference stuck near zero cannot pass.
 .control
-save v(xreg.xbias.nsrc) v(reg_en) v(vm) v(vsl)
-tran 2n 6u
-meas tran ibias_final avg v(xreg.xbias.nsrc) from=5u to=6u
+tran 2n 10u
 meas tran t_enable when v(reg_en)=0.9 rise=1
-let threshold = 0.9*ibias_final
-meas tran t_start when v(xreg.xbias.nsrc)=threshold rise=1
+meas tran t_start when v(xreg.xbias.nsrc)=45m rise=1 from=1u
+meas tran drop_final avg v(xreg.xbias.nsrc) from=9u to=10u
+meas tran vm_final avg v(vm) from=9u to=10u
+meas tran vsl_final avg v(vsl) from=9u to=10u
 let start_us = (t_start - t_enable)*1e6
-meas tran vm_final avg v(vm) from=5u to=6u
-meas tran vsl_final avg v(vsl) from=5u to=6u
+let reference_mv = drop_final*1000
+let vm_final_mv = vm_final*1000
+let vsl_final_mv = vsl_final*1000
 echo "start_us = $&start_us"
+echo "reference_mv = $&reference_mv"
+echo "vm_final_mv = $&vm_final_mv"
+echo "vsl_final_mv = $&vsl_final_mv"
 .endc
 
 .end

@@ -6,65 +6,8 @@
 * vbench. The pins are read with no load current, so they equal the rails
 * behind their 100 kohm.
 
-.include ../spice/regulators.spice
-.include ../spice/bitcell_array.spice
+.include rails.inc
 
-
-* ------------------------------------------------------------------------------
-* Supplies and reference
-* ------------------------------------------------------------------------------
-vbench   VDD      0     {vdd}
-vss      VSS      0     0
-vref     vref_in  0     {vref}
-rref     vref_in  VREF  1k
-
-* ------------------------------------------------------------------------------
-* Static controls through kit buffers
-* ------------------------------------------------------------------------------
-* Logic levels follow VDD.
-eregen   en_in    0  VDD 0 1
-eswon    swon_in  0  VDD 0 0
-ewl      wl_in    0  VDD 0 0
-epchg    pchg_in  0  VDD 0 0
-xbuf_en   en_in    VSS VSS VDD VDD reg_en  sky130_fd_sc_hd__buf_2
-xbuf_sw   swon_in  VSS VSS VDD VDD sw_on   sky130_fd_sc_hd__buf_2
-xbuf_wl   wl_in    VSS VSS VDD VDD wl      sky130_fd_sc_hd__buf_2
-xbuf_pchg pchg_in  VSS VSS VDD VDD pchg_b  sky130_fd_sc_hd__buf_2
-
-* trim codes, one source a rail
-vtrim_sl code_sl 0 8
-vtrim_vm code_vm 0 8
-bsl0 sl0_in 0 v = v(VDD) * (floor(v(code_sl)/1) - 2*floor(v(code_sl)/2))
-bsl1 sl1_in 0 v = v(VDD) * (floor(v(code_sl)/2) - 2*floor(v(code_sl)/4))
-bsl2 sl2_in 0 v = v(VDD) * (floor(v(code_sl)/4) - 2*floor(v(code_sl)/8))
-bsl3 sl3_in 0 v = v(VDD) * (floor(v(code_sl)/8) - 2*floor(v(code_sl)/16))
-bvm0 vm0_in 0 v = v(VDD) * (floor(v(code_vm)/1) - 2*floor(v(code_vm)/2))
-bvm1 vm1_in 0 v = v(VDD) * (floor(v(code_vm)/2) - 2*floor(v(code_vm)/4))
-bvm2 vm2_in 0 v = v(VDD) * (floor(v(code_vm)/4) - 2*floor(v(code_vm)/8))
-bvm3 vm3_in 0 v = v(VDD) * (floor(v(code_vm)/8) - 2*floor(v(code_vm)/16))
-xbuf_sl0 sl0_in VSS VSS VDD VDD trim_sl0 sky130_fd_sc_hd__buf_2
-xbuf_sl1 sl1_in VSS VSS VDD VDD trim_sl1 sky130_fd_sc_hd__buf_2
-xbuf_sl2 sl2_in VSS VSS VDD VDD trim_sl2 sky130_fd_sc_hd__buf_2
-xbuf_sl3 sl3_in VSS VSS VDD VDD trim_sl3 sky130_fd_sc_hd__buf_2
-xbuf_vm0 vm0_in VSS VSS VDD VDD trim_vm0 sky130_fd_sc_hd__buf_2
-xbuf_vm1 vm1_in VSS VSS VDD VDD trim_vm1 sky130_fd_sc_hd__buf_2
-xbuf_vm2 vm2_in VSS VSS VDD VDD trim_vm2 sky130_fd_sc_hd__buf_2
-xbuf_vm3 vm3_in VSS VSS VDD VDD trim_vm3 sky130_fd_sc_hd__buf_2
-
-* ------------------------------------------------------------------------------
-* Regulators, array and switches
-* ------------------------------------------------------------------------------
-xreg VDD VSS VREF reg_en sw_on trim_sl0 trim_sl1 trim_sl2 trim_sl3
-+    trim_vm0 trim_vm1 trim_vm2 trim_vm3 vsl vm vsl vm vsl_pin vm_pin regulators
-
-xarray VDD VSS pchg_b
-+      wl wl wl wl wl wl wl wl wl wl wl wl wl wl wl wl
-+      bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
-+      blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15
-+      vm vsl bitcell_array
-
-xswitch VDD VSS sw_on reg_en vm vsl sleep_switches
-
-cvmp  vm_pin  VSS 20p  $ test pad
-cvslp vsl_pin VSS 20p  $ test pad
-
+vbench   VDD       0    {vdd}
+vjoin_f  sense_vsl vsl  0
+vjoin_h  sense_vm  vm   0

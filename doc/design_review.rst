@@ -154,3 +154,151 @@ in this change.
        regulator cell
      - stability bench loads both pins with 20 pF (covered, both margins
        86 degrees or more at every corner)
+
+3 Findings of the first-cut review
+==================================
+
+The first cut was read by three readers (regulators and bias; array, periphery
+and sequencer; verification and CI) with short single-corner runs on copies.
+Each finding below names the change that mends it and the row, test or
+recorded run that covers it. Figures are given in the README's table of results
+with the run that made them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, status
+   * - FC-1
+     - DC benches settle the array at q = qb, so the pass devices carry
+       crowbar current and the line figure jumps between two solutions
+     - high
+     - the rail benches share benches/rails.inc, which starts the array from
+       the written checkerboard (initial conditions, nodesets and a 10 pA
+       hold on each high node); line and trim settle by a transient from that
+       state, regulators_op reads its margins at the end of one, and the
+       stability operating point skips gmin stepping
+     - rows line_array_written, stability_array_written, trim_array_written
+       and regulators_op_array_written hold the unresolved cells at 0 in CI
+       (covered)
+   * - FC-2
+     - Header pass at L = 0.15 um leaks the whole bleed at ff and 125 C, so
+       VM follows leakage
+     - high
+     - header pass at L = 0.25 um (0.22 nA/um at ff, 125 C, 1.98 V with the
+       gate 0.11 V below VDD, against 64 nA/um before); longer header mirror
+       (16/4 um) for a low systematic offset
+     - rows vm_hot_error and vsl_hot_error, ff and 125 C over 1.62 to 1.98 V,
+       3 mV (covered)
+   * - FC-3
+     - The start-up bench compares the reference with its own final value
+       and cannot fail
+     - high
+     - absolute 45 mV threshold on the bias resistor's drop, timed from
+       reg_en, SETTLE then RETAIN with the sleep switches and pre-bias in
+       place; final drop and rails printed
+     - rows bias_reference, startup_vm and startup_vsl; planted fault
+       footer_switch_gate caught by startup_vsl (covered)
+   * - FC-4
+     - Footer input pair of 1 um^2 gives about 16 mV of offset and cannot be
+       drawn common-centroid
+     - high
+     - input devices as two 1/8 um fingers each (16 um^2), mirror as two 2/4 um
+       fingers each
+     - trim and trim_spread_before, 40 samples, every corner (covered)
+   * - FC-5
+     - README figures without a committed record
+     - high
+     - every figure names a record under runs/ with its command, commit, date
+       and verdict; scripts/record_run.sh writes the commit
+     - read at the next review
+   * - FC-6
+     - ``make`` fails on a fresh clone for lack of matplotlib
+     - high
+     - matplotlib in requirements.txt; make builds build/venv and runs Python
+       there
+     - tests/test_plot_rails.py draws the plot from tests/cases/rails
+       (covered); ``make`` on a fresh clone
+   * - FC-7
+     - CI cannot land from a 2-core machine
+     - high
+     - see runs/ci_time.md
+     - open, listed in signoff/pending with its attempts
+   * - FC-8
+     - The sleep-entry dip falls below the bias at which hold SNM is proven
+     - medium
+     - minimum-current clamp on each pass gate
+     - retention_bias_min, wake_entry_bias and sleep_entry_bias rows; row
+       hold_snm_floor at a 0.67 V bias, 40 samples, every corner at -40 and
+       125 C (covered)
+   * - FC-9
+     - Footer OTA output device out of saturation at ff, 125 C and 1.62 V
+     - medium
+     - footer pass widened to sixteen 4/0.15 um fingers, and the rail benches
+       no longer carry crowbar current
+     - row loop_headroom on regulators_op at every corner, 1.62 V, codes 0
+       and 15 (covered)
+   * - FC-10
+     - Address and data latches follow floating pins in sleep
+     - medium
+     - CE, WE, A and D through lpflow_inputiso0p cells at the pins, enabled by
+       a latched copy of iso that closes at the falling clock edge
+     - sleep bench drives A and D to mid-supply through 10 kohm; rows
+       sleep_current and sleep_bus_mid (covered)
+   * - FC-11
+     - The checkerboard cannot see address aliasing
+     - medium
+     - array_rw writes a row-keyed pattern
+     - row array_rw at tt in CI (covered); an alias of a2 onto a3 gave 32 bit
+       errors in a run on a copy
+   * - FC-12
+     - The wake figure is signed
+     - low
+     - larger magnitude of VDD - VM and VSL, also printed in uV
+     - row wake_rail_error in uV (covered); the locked row keeps as_printed,
+       see the design notes
+   * - FC-13
+     - Line regulation only at code 8
+     - low
+     - ``make line-codes``
+     - recorded run (planned)
+   * - FC-14
+     - No wire load on the core's high-impedance nodes
+     - low
+     - 1 pF MIM filter on each ladder tap; bias and ladder simulated from
+       their extraction
+     - extracted bias_generator and trim_ladder in every row (covered);
+       regulators see the next note
+   * - FC-15
+     - The trim tests do not check the after-trim temperature
+     - low
+     - tempco case checked at -40 and 125 C against the kit resistor's own
+       value
+     - tests/test_trim.py (covered)
+   * - FC-16
+     - The gate-level sequencer is not tested in CI
+     - low
+     - rtl-test also runs the synthesised netlist; sequencer_tran removed
+     - ``make rtl-test`` (covered)
+   * - FC-17
+     - A runt SLEEP pulse can half-set the wake latch
+     - low
+     - the latch set is qualified by a delayed copy of SLEEP
+       (dlygate4sd3_1)
+     - RTL test with a 0.3 ns runt and a planted bug that drops the delay
+       (covered); minimum low width from a transistor run (see the design
+       notes)
+   * - FC-18
+     - The precharge line's wire load is counted twice
+     - low
+     - one load, in bitcell_array
+     - read in the netlist
+   * - FC-19
+     - The leaves are not xschem schematics
+     - medium
+     - pending key xschem_leaves
+     - open, listed in signoff/pending

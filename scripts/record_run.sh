@@ -10,6 +10,7 @@ shift
 mkdir -p "$(dirname "$record")"
 {
   echo "# $(basename "$record") written by scripts/record_run.sh on $(date -u +%Y-%m-%d)"
+  echo "# commit: $(git rev-parse --short HEAD 2>/dev/null || echo none)$(git diff --quiet HEAD 2>/dev/null || echo ' with uncommitted changes')"
   echo "# host: $(nproc) cores"
 } > "$record"
 

@@ -13,6 +13,7 @@ from zebret.trim import (
     CodeRangeError,
     MeasurementError,
     pick_code,
+    read_values,
     read_rails,
 )
 
@@ -230,3 +231,35 @@ def test_runner_fails_without_the_header(tmp_path):
         cwd=ROOT, env=env, capture_output=True, text=True, timeout=60)
     assert process.returncode != 0
     assert "SIGNOFF_HEADER" in process.stderr
+
+
+def resistance(tmp_path, temp):
+    """Kit res_high_po of the tempco case at one temperature, from its own run."""
+    deck = tmp_path / f"resistor_{temp}.sp"
+    deck.write_text("\n".join([
+        "* res_high_po alone",
+        f".include {write_header(tmp_path, temp, 1.8)}",
+        "vprobe top 0 1",
+        "xres top 0 0 sky130_fd_pr__res_high_po_0p35 l=10",
+        ".control",
+        "op",
+        "let ohms = -1/i(vprobe)",
+        "print ohms",
+        ".endc",
+        ".end",
+    ]) + "\n")
+    process = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, timeout=120)
+    assert process.returncode == 0, process.stderr
+    return read_values(process.stdout, ["ohms"])["ohms"]
+
+
+@pytest.mark.parametrize("temp", [-40, 125])
+def test_runner_error_after_trim_follows_the_corner(tmp_path, temp):
+    process, figures = run_trim(tmp_path, CASES / "trim_tempco.sp", temp=temp, vdd=1.8)
+    assert process.returncode == 0, process.stderr
+
+    # VM is its drive over the res_high_po and 30 kohm, VSL half its drive
+    vm_drive = 1.52 + 0.0068 * (figures["code_vm"] - 8)
+    vm = vm_drive * 30e3 / (resistance(tmp_path, temp) + 30e3)
+    vsl = 0.300 + 0.005 * (figures["code_sl"] - 8)
+    assert figures["bias_error_mv"] == pytest.approx(1000 * abs(vm - vsl - 0.800), abs=0.05)

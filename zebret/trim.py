@@ -200,27 +200,65 @@ class TrimResult:
     code_vm: int
     bias_error_before_mv: float
     bias_error_mv: float
+    unresolved_cells: int = None
 
 
-def measure(session, vm_node, vsl_node, temp, vdd, code_sl, code_vm):
-    """Rails in volts at one temperature, supply and pair of codes."""
-    # The codes and the supply are DC sources of the circuit, altered in place.
-    # A reset would parse the whole deck again, which is most of a run's time.
+# The rails settle from the written state within about 10 us (bench line), and
+# the final point of the transient is read.
+SETTLE_US      = 12
+SETTLE_STEP_US = 0.1
+MAX_STEP_US    = 0.5
+
+
+def set_point(session, temp, vdd, code_sl, code_vm):
+    # The codes and the supply are DC sources of the circuit, altered in place,
+    # and the temperature is an option, so the deck is parsed once and the
+    # mismatch draw holds for the whole session.
     session.command(f"alter vtrim_sl dc = {code_sl}")
     session.command(f"alter vtrim_vm dc = {code_vm}")
     session.command(f"alter vbench dc = {vdd}")
+    session.command(f"option temp = {temp}")
 
-    # A one-point temperature sweep sets every device to temp, whatever the
-    # deck's .temp says, and leaves the rest of the circuit as loaded.
-    session.command(f"dc temp {temp} {temp} 1")
-    session.command(f"let zebret_vm = v({vm_node})")
-    session.command(f"let zebret_vsl = v({vsl_node})")
+
+def read_last(session, vm_node, vsl_node):
+    session.command(f"let zebret_vm = v({vm_node})[length(v({vm_node})) - 1]")
+    session.command(f"let zebret_vsl = v({vsl_node})[length(v({vsl_node})) - 1]")
     text = session.command("print zebret_vm zebret_vsl")
     return read_rails(text, "zebret_vm", "zebret_vsl")
 
 
+def settle(session, length_us):
+    # Each transient starts from the circuit's initial conditions (the written
+    # array and the rail targets), because an operating point of the array can
+    # settle its cells at q = qb. Gear integration, because the trapezoidal
+    # rule rings from step to step on the rails at this step size.
+    session.command("option method = gear")
+    session.command(f"tran {SETTLE_STEP_US}u {length_us}u 0 {MAX_STEP_US}u uic")
+
+
+def measure(session, vm_node, vsl_node, temp, vdd, code_sl, code_vm):
+    """Rails in volts at one temperature, supply and pair of codes."""
+    set_point(session, temp, vdd, code_sl, code_vm)
+    settle(session, SETTLE_US)
+    return read_last(session, vm_node, vsl_node)
+
+
+def count_unresolved(session, check):
+    """Cells that lost their written state, from the array's check lines."""
+    for line in Path(check).read_text().splitlines():
+        line = line.strip()
+        if not line or line.startswith("*") or line.startswith("."):
+            continue
+        if line.startswith("echo"):
+            continue
+        session.command(line)
+    text = session.command("print unresolved_cells")
+    values = read_values(text, ["unresolved_cells"])
+    return int(values["unresolved_cells"])
+
+
 def run_trim(circuit, vm_node, vsl_node, header, netlist, vdd, temp,
-             library=LIBNGSPICE, log=None):
+             library=LIBNGSPICE, log=None, check=None):
     session = Ngspice(library, log)
     session.command("set ngbehavior=hsa")
     session.command("set num_threads=1")
@@ -232,14 +270,21 @@ def run_trim(circuit, vm_node, vsl_node, header, netlist, vdd, temp,
         ".end",
     ])
 
+    unresolved = 0
     vm_trim, vsl_trim = measure(session, vm_node, vsl_node, TRIM_TEMP, TRIM_VDD,
                                 CODE_NOMINAL, CODE_NOMINAL)
+    if check:
+        unresolved = max(unresolved, count_unresolved(session, check))
     code_sl = pick_code(vsl_trim, VSL_NOMINAL)
     code_vm = pick_code(vm_trim, VM_NOMINAL)
 
     vm_before, vsl_before = measure(session, vm_node, vsl_node, temp, vdd,
                                     CODE_NOMINAL, CODE_NOMINAL)
+    if check:
+        unresolved = max(unresolved, count_unresolved(session, check))
     vm_after, vsl_after = measure(session, vm_node, vsl_node, temp, vdd, code_sl, code_vm)
+    if check:
+        unresolved = max(unresolved, count_unresolved(session, check))
 
     return TrimResult(
         vm_trim=vm_trim,
@@ -248,6 +293,7 @@ def run_trim(circuit, vm_node, vsl_node, header, netlist, vdd, temp,
         code_vm=code_vm,
         bias_error_before_mv=1000 * abs(vm_before - vsl_before - BIAS_NOMINAL),
         bias_error_mv=1000 * abs(vm_after - vsl_after - BIAS_NOMINAL),
+        unresolved_cells=unresolved if check else None,
     )
 
 
@@ -268,6 +314,7 @@ def main(argv=None):
     parser.add_argument("--circuit", required=True, help="bench circuit with the DC sources vtrim_sl, vtrim_vm and vbench")
     parser.add_argument("--vm", required=True, help="VM node")
     parser.add_argument("--vsl", required=True, help="VSL node")
+    parser.add_argument("--check", help="control lines that count the array's unresolved cells")
     parser.add_argument("--library", default=LIBNGSPICE)
     args = parser.parse_args(argv)
 
@@ -275,6 +322,9 @@ def main(argv=None):
         circuit = Path(args.circuit).resolve()
         if not circuit.is_file():
             raise TrimError(f"circuit {args.circuit} not found")
+        check = Path(args.check).resolve() if args.check else None
+        if check and not check.is_file():
+            raise TrimError(f"check {args.check} not found")
         header = Path(environment("SIGNOFF_HEADER")).resolve()
         netlist = Path(environment("SIGNOFF_NETLIST")).resolve()
         for path in (header, netlist):
@@ -288,7 +338,7 @@ def main(argv=None):
 
         with open("trim_session.log", "w") as log:
             result = run_trim(circuit, args.vm, args.vsl, header, netlist, vdd, temp,
-                              library=args.library, log=log)
+                              library=args.library, log=log, check=check)
     except (TrimError, OSError, ValueError) as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1
@@ -299,6 +349,8 @@ def main(argv=None):
     print(f"code_vm = {result.code_vm}")
     print(f"bias_error_before_mv = {result.bias_error_before_mv:.3f}")
     print(f"bias_error_mv = {result.bias_error_mv:.3f}")
+    if result.unresolved_cells is not None:
+        print(f"unresolved_cells = {result.unresolved_cells}")
     sys.stdout.flush()
     return 0
 

@@ -27,14 +27,20 @@ xt3  tail pre tsw  VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29  as=0.29  pd=2
 
 * input pair and mirror
 * Narrow, long lvt inputs on a VDD body raise the tail node, which keeps xi2
-* out of triode and lets the output reach the pass drive for 45 uA at ff and
-* 125 C.
-xi1  nd   sense_vsl tail VDD  sky130_fd_pr__pfet_01v8_lvt w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ high Vsg for swing
-xi2  gp   vref1     tail VDD  sky130_fd_pr__pfet_01v8_lvt w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ high Vsg for swing
-xm1  nd   nd        VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=2   l=2 ad=0.58  as=0.58  pd=4.58 ps=4.58  $ lvt, low Vgs leaves xi1 headroom
-xm2  gp   nd        VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=2   l=2 ad=0.58  as=0.58  pd=4.58 ps=4.58  $ lvt, low Vgs leaves xi1 headroom
+* out of triode. Each device is two 1/8 um fingers, 16 um^2 for about 4 mV of
+* offset, drawn as a common-centroid pair.
+xi1a nd   sense_vsl tail VDD  sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ high Vsg for swing
+xi1b nd   sense_vsl tail VDD  sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ high Vsg for swing
+xi2a gp   vref1     tail VDD  sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ high Vsg for swing
+xi2b gp   vref1     tail VDD  sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ high Vsg for swing
+xm1a nd   nd        VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ lvt, low Vgs leaves xi1 headroom
+xm1b nd   nd        VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ lvt, low Vgs leaves xi1 headroom
+xm2a gp   nd        VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ lvt, low Vgs leaves xi1 headroom
+xm2b gp   nd        VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ lvt, low Vgs leaves xi1 headroom
 
-* pass device, eight fingers
+* pass device, sixteen fingers
+* Twice the width of the 45 uA minimum, because at ff, 125 C and 1.62 V the
+* gate drive it needs would take xi2 out of saturation.
 xp1  vsl gp VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 45 uA at 0.26 V, low Vgs
 xp2  vsl gp VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 45 uA at 0.26 V, low Vgs
 xp3  vsl gp VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 45 uA at 0.26 V, low Vgs
@@ -43,6 +49,14 @@ xp5  vsl gp VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 p
 xp6  vsl gp VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 45 uA at 0.26 V, low Vgs
 xp7  vsl gp VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 45 uA at 0.26 V, low Vgs
 xp8  vsl gp VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 45 uA at 0.26 V, low Vgs
+xp9  vsl gp VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 45 uA at 0.26 V, low Vgs
+xp10 vsl gp VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 45 uA at 0.26 V, low Vgs
+xp11 vsl gp VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 45 uA at 0.26 V, low Vgs
+xp12 vsl gp VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 45 uA at 0.26 V, low Vgs
+xp13 vsl gp VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 45 uA at 0.26 V, low Vgs
+xp14 vsl gp VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 45 uA at 0.26 V, low Vgs
+xp15 vsl gp VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 45 uA at 0.26 V, low Vgs
+xp16 vsl gp VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 45 uA at 0.26 V, low Vgs
 
 * Miller compensation
 xrz1 gp  cz  VSS sky130_fd_pr__res_high_po_0p35 l=44.4  $ 50 kohm, above 1/gm2 at 2 uA
@@ -50,6 +64,25 @@ xcc1 cz  vsl     sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5  $ about 0.5 MHz
 
 * disable clamp
 xc1  gp en_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ switch
+
+* minimum-current clamp
+* After switch release VSL rises from VSS on the bleed, and the saturated OTA
+* would park the gate at VSS, then slew it up through Cc once VSL arrives. The
+* clamp holds the pass at about 0.5 uA instead, near its operating gate
+* voltage. In regulation the bleed keeps the pass above 2 uA and the clamp is
+* idle. The sink is eight units in series, because the kit's ss models of the
+* 1/8 um pfet give a negative Pclm.
+xk1  knode gp    VSS  VSS  sky130_fd_pr__nfet_01v8     w=4    l=0.15 ad=1.16  as=1.16  pd=8.58 ps=8.58  $ copy of one pass finger
+xk2  ks1   vbp   VDD  VDD  sky130_fd_pr__pfet_01v8     w=2    l=2    ad=0.58  as=0.58  pd=4.58 ps=4.58  $ unit, eight in series for 1/8
+xk3  ks2   vbp   ks1  VDD  sky130_fd_pr__pfet_01v8     w=2    l=2    ad=0.58  as=0.58  pd=4.58 ps=4.58  $ unit, eight in series for 1/8
+xk4  ks3   vbp   ks2  VDD  sky130_fd_pr__pfet_01v8     w=2    l=2    ad=0.58  as=0.58  pd=4.58 ps=4.58  $ unit, eight in series for 1/8
+xk5  ks4   vbp   ks3  VDD  sky130_fd_pr__pfet_01v8     w=2    l=2    ad=0.58  as=0.58  pd=4.58 ps=4.58  $ unit, eight in series for 1/8
+xk6  ks5   vbp   ks4  VDD  sky130_fd_pr__pfet_01v8     w=2    l=2    ad=0.58  as=0.58  pd=4.58 ps=4.58  $ unit, eight in series for 1/8
+xk7  ks6   vbp   ks5  VDD  sky130_fd_pr__pfet_01v8     w=2    l=2    ad=0.58  as=0.58  pd=4.58 ps=4.58  $ unit, eight in series for 1/8
+xk8  ks7   vbp   ks6  VDD  sky130_fd_pr__pfet_01v8     w=2    l=2    ad=0.58  as=0.58  pd=4.58 ps=4.58  $ unit, eight in series for 1/8
+xk9  knode vbp   ks7  VDD  sky130_fd_pr__pfet_01v8     w=2    l=2    ad=0.58  as=0.58  pd=4.58 ps=4.58  $ unit, eight in series for 1/8
+xk10 VDD   knode gp   VSS  sky130_fd_pr__nfet_01v8_lvt w=1    l=0.5  ad=0.29  as=0.29  pd=2.58 ps=2.58  $ sources the tail
+xk11 knode en_b  VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ switch, clamp off when disabled
 
 * pre-bias replica, one pass finger at one unit
 xr1  rsrc pre_b VDD VDD sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58  $ switch

@@ -33,18 +33,20 @@ xt7  tail pre_b tsw VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 * A pfet_01v8 diode would need about 1.1 V and starve the pair at 1.62 V.
 xi1  nd   sense_vm tail VSS sky130_fd_pr__nfet_01v8     w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ weak inversion, gm for 2 MHz
 xi2  gp   vref2    tail VSS sky130_fd_pr__nfet_01v8     w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ weak inversion, gm for 2 MHz
-xm1  nd   nd       VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=9.16 ps=9.16  $ low vdsat, keeps headroom
-xm2  gp   nd       VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=9.16 ps=9.16  $ low vdsat, keeps headroom
+xm1  nd   nd       VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ long, low systematic offset
+xm2  gp   nd       VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ long, low systematic offset
 
 * pass device, eight fingers
-xp1  vm gp VDD VDD sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58  $ 45 uA at 0.95 V, ss -40 C
-xp2  vm gp VDD VDD sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58  $ 45 uA at 0.95 V, ss -40 C
-xp3  vm gp VDD VDD sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58  $ 45 uA at 0.95 V, ss -40 C
-xp4  vm gp VDD VDD sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58  $ 45 uA at 0.95 V, ss -40 C
-xp5  vm gp VDD VDD sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58  $ 45 uA at 0.95 V, ss -40 C
-xp6  vm gp VDD VDD sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58  $ 45 uA at 0.95 V, ss -40 C
-xp7  vm gp VDD VDD sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58  $ 45 uA at 0.95 V, ss -40 C
-xp8  vm gp VDD VDD sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58  $ 45 uA at 0.95 V, ss -40 C
+* L = 0.25 um, because at 0.15 um the pass leaks about 2.3 uA at ff, 125 C and
+* 1.98 V with its gate at the OTA's upper limit, the whole bleed.
+xp1  vm gp VDD VDD sky130_fd_pr__pfet_01v8 w=4.5 l=0.25 ad=1.305 as=1.305 pd=9.58 ps=9.58  $ 45 uA at 1.0 V, ss -40 C
+xp2  vm gp VDD VDD sky130_fd_pr__pfet_01v8 w=4.5 l=0.25 ad=1.305 as=1.305 pd=9.58 ps=9.58  $ 45 uA at 1.0 V, ss -40 C
+xp3  vm gp VDD VDD sky130_fd_pr__pfet_01v8 w=4.5 l=0.25 ad=1.305 as=1.305 pd=9.58 ps=9.58  $ 45 uA at 1.0 V, ss -40 C
+xp4  vm gp VDD VDD sky130_fd_pr__pfet_01v8 w=4.5 l=0.25 ad=1.305 as=1.305 pd=9.58 ps=9.58  $ 45 uA at 1.0 V, ss -40 C
+xp5  vm gp VDD VDD sky130_fd_pr__pfet_01v8 w=4.5 l=0.25 ad=1.305 as=1.305 pd=9.58 ps=9.58  $ 45 uA at 1.0 V, ss -40 C
+xp6  vm gp VDD VDD sky130_fd_pr__pfet_01v8 w=4.5 l=0.25 ad=1.305 as=1.305 pd=9.58 ps=9.58  $ 45 uA at 1.0 V, ss -40 C
+xp7  vm gp VDD VDD sky130_fd_pr__pfet_01v8 w=4.5 l=0.25 ad=1.305 as=1.305 pd=9.58 ps=9.58  $ 45 uA at 1.0 V, ss -40 C
+xp8  vm gp VDD VDD sky130_fd_pr__pfet_01v8 w=4.5 l=0.25 ad=1.305 as=1.305 pd=9.58 ps=9.58  $ 45 uA at 1.0 V, ss -40 C
 
 * Miller compensation
 * The pin resistor and the bleed load the rail, so the pass stage gains only
@@ -56,10 +58,25 @@ xcc1 cz  vm      sky130_fd_pr__cap_mim_m3_1 w=16 l=16  $ 2 MHz at ss and -40 C
 * disable clamp
 xc1  gp reg_en VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ switch
 
+* minimum-current clamp
+* After switch release VM falls from VDD on the bleed, and the saturated OTA
+* would park the gate at VDD, then slew it about 0.8 V through Cc once VM
+* arrives, undershooting VM by 0.15 V at ss and -40 C. The clamp holds the pass
+* at about 0.25 uA instead, near its operating gate voltage. In regulation the
+* bleed keeps the pass above 2 uA and the clamp is idle.
+* The sink is one long device, because a stack of units stalled the ff
+* transient at switch release (timestep too small under KLU). The pull-down is
+* a standard-Vt pfet in its own well, because an lvt device leaks enough at ff
+* and 125 C to lift VM by 17 mV.
+xk1  knode gp     VDD  VDD  sky130_fd_pr__pfet_01v8     w=4.5  l=0.25 ad=1.305 as=1.305 pd=9.58 ps=9.58  $ copy of one pass finger
+xk2  knode vbn    VSS  VSS  sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.29  as=0.29  pd=2.58 ps=2.58  $ 1/8 unit, 31 nA
+xk3  VSS   knode  gp   gp   sky130_fd_pr__pfet_01v8     w=1    l=0.35 ad=0.29  as=0.29  pd=2.58 ps=2.58  $ sinks the tail, no body effect
+xk4  knode reg_en VDD  VDD  sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ switch, clamp off when disabled
+
 * pre-bias replica, one pass finger at one unit
 xr1  rsrc pre   VSS  VSS sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58  $ switch
 xr2  rep  vbn   rsrc VSS sky130_fd_pr__nfet_01v8 w=2    l=2    ad=0.58  as=0.58  pd=4.58 ps=4.58  $ unit, 2 uA in the pass
-xr3  rep  rep   VDD  VDD sky130_fd_pr__pfet_01v8 w=4.5  l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58  $ copy of one pass finger
+xr3  rep  rep   VDD  VDD sky130_fd_pr__pfet_01v8 w=4.5  l=0.25 ad=1.305 as=1.305 pd=9.58 ps=9.58  $ copy of one pass finger
 xr4  rep  pre   gp   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ switch
 xr5  rep  pre_b gp   VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ switch
 

@@ -396,4 +396,11 @@ xpvm3_0a vm_l3_0    trim_vm3   vref2      VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0
 xnvm3_0b vm_l3_1    trim_vm3   vref2      VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ minimum, carries no DC
 xpvm3_0b vm_l3_1    trim_vm3_b vref2      VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ minimum, carries no DC
 
+* tap filters
+* The OTA inputs hang on 73 and 180 kohm taps while CLK runs in sleep, so a
+* femtofarad of coupling would kick them by tens of millivolts. 1 pF gives a
+* 0.2 us pole at the weaker tap.
+xcf1 vref1 VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22  $ about 1 pF
+xcf2 vref2 VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22  $ about 1 pF
+
 .ends trim_ladder
