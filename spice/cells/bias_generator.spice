@@ -3,7 +3,7 @@
 * ------------------------------------------------------------------------------
 * Unit references for every mirror that taps this block:
 *   vbn  nfet_01v8  W = 2 um  L = 2 um  250 nA  (diode xmn1)
-*   vbp  pfet_01v8  W = 2 um  L = 2 um  250 nA  (diode xmp2)
+*   vbp  pfet_01v8  W = 2 um  L = 2 um  250 nA  (diode xmp2a and xmp2b, two 1 um fingers)
 
 .subckt bias_generator VDD VSS reg_en vbn vbp
 
@@ -12,10 +12,17 @@ xmi1 en_b reg_en VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122
 xmi2 en_b reg_en VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ logic, minimum
 
 * pfet mirror
-xmp1 vbn  vbp VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ unit, long for matching
-xmp2 vbp  vbp VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ unit, vbp reference
+* Each unit is two 1 um fingers, drawn interdigitated between dummies.
+xmp1a vbn vbp VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ unit, long for matching
+xmp1b vbn vbp VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ unit, long for matching
+xmp2a vbp vbp VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ unit, vbp reference
+xmp2b vbp vbp VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ unit, vbp reference
+xdp1  VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ dummy
+xdp2  VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ dummy
 
 * nfet pair, 1 : 8
+* Drawn as a 3 x 3 common centroid with xmn1 in the middle and a dummy column
+* on each side.
 xmn1  vbn vbn VSS  VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ unit, vbn reference
 xmn2a vbp vbn nsrc VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ K = 8, repeated unit
 xmn2b vbp vbn nsrc VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ K = 8, repeated unit
@@ -25,6 +32,12 @@ xmn2e vbp vbn nsrc VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 p
 xmn2f vbp vbn nsrc VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ K = 8, repeated unit
 xmn2g vbp vbn nsrc VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ K = 8, repeated unit
 xmn2h vbp vbn nsrc VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ K = 8, repeated unit
+xdn1  VSS VSS VSS  VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ dummy
+xdn2  VSS VSS VSS  VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ dummy
+xdn3  VSS VSS VSS  VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ dummy
+xdn4  VSS VSS VSS  VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ dummy
+xdn5  VSS VSS VSS  VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ dummy
+xdn6  VSS VSS VSS  VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ dummy
 
 * degeneration resistor
 xr1 nsrc r1  VSS sky130_fd_pr__res_high_po_0p35 l=56  $ sets 250 nA
@@ -33,6 +46,8 @@ xr3 r2   r3  VSS sky130_fd_pr__res_high_po_0p35 l=56  $ sets 250 nA
 xr4 r3   r4  VSS sky130_fd_pr__res_high_po_0p35 l=56  $ sets 250 nA
 xr5 r4   r5  VSS sky130_fd_pr__res_high_po_0p35 l=56  $ sets 250 nA
 xr6 r5   VSS VSS sky130_fd_pr__res_high_po_0p35 l=56  $ sets 250 nA
+xrd1 VSS VSS VSS sky130_fd_pr__res_high_po_0p35 l=56  $ dummy
+xrd2 VSS VSS VSS sky130_fd_pr__res_high_po_0p35 l=56  $ dummy
 
 * disable clamps
 xmc1 vbn en_b   VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ switch
