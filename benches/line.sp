@@ -33,14 +33,16 @@ let vm_error = abs(v(vm) - v(xreg.vref2))
 let vsl_error = abs(v(vsl) - v(xreg.vref1))
 meas tran vm_error_max max vm_error from=15u to=60u
 meas tran vsl_error_max max vsl_error from=15u to=60u
-let vm_error_mv = vm_error_max*1000
-let vsl_error_mv = vsl_error_max*1000
-echo "vm_error_mv = $&vm_error_mv"
-echo "vsl_error_mv = $&vsl_error_mv"
+let vm_error_uv = vm_error_max*1e6
+let vsl_error_uv = vsl_error_max*1e6
+echo "vm_error_uv = $&vm_error_uv"
+echo "vsl_error_uv = $&vsl_error_uv"
 let bias_delta_mv = (bias_max - bias_min)*1000
 let bias_mean_mv = (bias_max + bias_min)*500
 let settling_uv = abs(bias_start - bias_settling)*1e6
+let bias_delta_uv = bias_delta_mv*1000
 echo "bias_delta_mv = $&bias_delta_mv"
+echo "bias_delta_uv = $&bias_delta_uv"
 echo "bias_mean_mv = $&bias_mean_mv"
 echo "settling_uv = $&settling_uv"
 .endc

@@ -67,8 +67,10 @@ xswitch VDD VSS sw_on reg_en vm vsl sleep_switches
 cvmp  vm_pin  VSS 20p  $ test pad
 cvslp vsl_pin VSS 20p  $ test pad
 
-* Rails and pins start at their targets, so that a transient from the written
-* state settles in a few microseconds and an operating point finds the
-* written state.
+* Rails, pins, bias and bitlines start near their working values, so that a
+* transient from the written state settles in a few microseconds without
+* kicking the weaker cells toward their metastable point.
 .ic      v(vm)=1.1 v(vsl)=0.3 v(vm_pin)=1.1 v(vsl_pin)=0.3
+.ic      v(reg_en)={vdd} v(pchg_b)=0 v(xreg.vbn)=0.55 v(xreg.vbp)={vdd - 0.65}
+.ic      v(bl0)={vdd} v(blb0)={vdd} v(bl1)={vdd} v(blb1)={vdd} v(bl2)={vdd} v(blb2)={vdd} v(bl3)={vdd} v(blb3)={vdd} v(bl4)={vdd} v(blb4)={vdd} v(bl5)={vdd} v(blb5)={vdd} v(bl6)={vdd} v(blb6)={vdd} v(bl7)={vdd} v(blb7)={vdd} v(bl8)={vdd} v(blb8)={vdd} v(bl9)={vdd} v(blb9)={vdd} v(bl10)={vdd} v(blb10)={vdd} v(bl11)={vdd} v(blb11)={vdd} v(bl12)={vdd} v(blb12)={vdd} v(bl13)={vdd} v(blb13)={vdd} v(bl14)={vdd} v(blb14)={vdd} v(bl15)={vdd} v(blb15)={vdd}
 .nodeset v(vm)=1.1 v(vsl)=0.3 v(vm_pin)=1.1 v(vsl_pin)=0.3

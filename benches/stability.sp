@@ -50,7 +50,7 @@ echo "vm_v = $&vm_v"
 echo "vsl_v = $&vsl_v"
 .endc
 
-.include ../build/spice/array_unresolved.inc
+.include ../build/spice/array_unresolved_op.inc
 
 .control
 

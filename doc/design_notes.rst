@@ -117,8 +117,92 @@ Cell bias undershoot after switch release.
    While VM falls from VDD on the bleed after the switches open, the saturated
    header OTA winds its pass gate up to VDD, and once VM reaches its target the
    gate must slew about 0.8 V back through the Miller capacitor while VM keeps
-   falling. The bias bottoms at 629 mV at ss and -40 C. A minimum-current clamp
-   on each pass gate, which holds the pass near its operating point while the
-   OTA is saturated, gave 747 mV at ss in a bench of its own; it is not yet in
-   the product, because it has not been run over the corners, and the two rows
-   it mends are listed in signoff/pending.
+   falling. The bias bottomed at 629 mV at ss and -40 C. A minimum-current
+   clamp on each pass gate now holds the pass near its operating point while
+   the OTA is saturated: a copy of one pass finger against a 1/8-unit sink
+   pulls the gate whenever the pass would carry less. In regulation the bleed
+   keeps the pass above the clamp's current and the clamp is idle. The header
+   clamp's pull-down is a standard-Vt pfet in its own well, because an lvt
+   device leaked enough at ff and 125 C to lift VM by 17 mV, and its sink is
+   one long device, because a stack of units stalled the ff transient at
+   switch release.
+
+3 Corners, mismatch and the drawn core
+======================================
+
+Rail benches settled at the array's metastable point.
+   An operating point of the regulators with the array, started from zero,
+   leaves every cell at q = qb, and the pass devices then carry about 13 uA of
+   crowbar current. Nodesets alone were lost whenever the solver fell back to
+   gmin stepping, which ended on the unstable middle of the cells even with a
+   10 pA hold on each high node. The line and trim benches now settle by a
+   gear transient from initial conditions (written cells, rails, pins, bias
+   and bitlines), the operating-point margins are read at the end of such a
+   transient, and the stability operating point skips gmin stepping, which
+   lands on the written state through source stepping and ngspice's transient
+   operating point. Every rail bench prints its unresolved cells.
+
+Trapezoidal ringing on the rails.
+   With a 0.5 us step the trapezoidal rule alternated the cell bias by 8 mV
+   from step to step for tens of microseconds. The rail transients use gear
+   integration.
+
+A weak cell left unresolved by the start of the transient.
+   At fs with mismatch, one cell of 256 was still within 0.2 V of its
+   metastable point 8 us after a start with the bitlines and the bias at 0 V,
+   because the start kicked it and a subthreshold cell resolves slowly. The
+   bitlines, reg_en, pchg_b and the bias lines now start near their working
+   values.
+
+Header pass leaking the bleed at ff and 125 C.
+   At L = 0.15 um the pass leaked about 64 nA/um with its gate 0.11 V below
+   VDD, 2.3 uA in all, the whole bleed. At L = 0.25 um it leaks 0.22 nA/um and
+   still gives 2.4 uA/um at ss and -40 C with 1.1 V of gate drive.
+
+Header systematic offset.
+   VM sat 4 to 7 mV below its reference, because the mirror diode and the
+   output sit at different drain voltages and the 4/1 um lvt mirror has a low
+   output resistance. A 16/4 um mirror brings VM within 2.7 mV of its
+   reference at ff and 125 C.
+
+Footer drive at the fast hot corner.
+   The eight-finger footer pass needed up to 0.61 V of gate drive for 45 uA at
+   ff and 125 C, which took the OTA output device out of saturation. Sixteen
+   fingers lower the drive, and the replica copies two fingers so that the
+   pre-bias still sets 2 uA.
+
+Isolated pins cut the last write of a row.
+   With the pin isolation driven straight from iso, iso rose just after the
+   edge that captured the last write, and the address latches saw address 0
+   before they closed, so row 15's data landed in row 0 (24 bit errors at tt).
+   The isolation enable is held in a latch that is transparent while the gated
+   clock is low, so the pins are isolated at the falling edge, after the
+   access.
+
+Runt SLEEP pulses.
+   The wake latch's set is qualified by SLEEP delayed through a
+   sky130_fd_sc_hd__dlygate4sd3_1 (0.50 ns at tt, 0.94 to 1.03 ns at ss in
+   its Liberty). At ss, -40 C and 1.62 V, low pulses of 0.658 ns or less at the
+   SLEEP pin left sw_on under 7 uV and pulses of 0.683 ns or more set the latch
+   fully, in 25 ps steps, with no half-set seen. SLEEP must stay low for at
+   least 1 ns. This was one run of a scratch bench at ss only. Its record is
+   not committed, and no other corner was run.
+
+Locked rows whose figure is much smaller than its limit.
+   The line and wake figures are now well under a millivolt against limits of
+   20 mV, and signoff's unit guard reads them as missing a prefix. Their
+   benches list them as printed, and each is repeated in microvolts under a
+   row of the project's own, which the guard judges.
+
+Stop and resume through the shared library.
+   Switching the trim codes inside one transient with stop and resume crashed
+   libngspice at resume. Each trim measurement is its own transient.
+
+Drawing the core.
+   The layout scripts met metal1 spacing and minimum-area faults at the kit's
+   gate pads, a port label wider than its wire that left the VREF port
+   floating, n-wells of the ladder's inverters closer than 1.27 um, the MIM
+   top-plate via too near the bottom plate, and via enclosures narrower than
+   the vias. Each was mended in its script: wires start at pad centres, unused
+   gate pads are enlarged, pins paint their layer under the label, the
+   inverters share one n-well strip, and pads are drawn at every via.

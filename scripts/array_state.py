@@ -44,20 +44,20 @@ def written(instance):
     return "\n".join(lines) + "\n"
 
 
-def unresolved(instance):
-    """Control block that prints how many cells ever held q and qb within UNRESOLVED_V.
+def unresolved(instance, final):
+    """Control block that prints how many cells hold q and qb within UNRESOLVED_V.
 
-    In a transient the least split over the whole run is taken, so a cell that
-    flips through its metastable point is counted too.
+    A transient is judged at its last point, an operating point at its only one.
     """
+    split = "split[length(split) - 1]" if final else "vecmin(split)"
     lines = [
         "* unresolved cells, made by scripts/array_state.py",
         ".control",
         "let unresolved_cells = 0",
     ]
     for name in cell_names(instance):
-        lines.append(f"let split = vecmin(abs(v({name}.q) - v({name}.qb)))")
-        lines.append(f"let unresolved_cells = unresolved_cells + (split lt {UNRESOLVED_V})")
+        lines.append(f"let split = abs(v({name}.q) - v({name}.qb))")
+        lines.append(f"let unresolved_cells = unresolved_cells + ({split} lt {UNRESOLVED_V})")
     lines += ['echo "unresolved_cells = $&unresolved_cells"', ".endc"]
     return "\n".join(lines) + "\n"
 
@@ -70,7 +70,8 @@ def main():
 
     args.folder.mkdir(parents=True, exist_ok=True)
     (args.folder / "array_written.inc").write_text(written(args.instance))
-    (args.folder / "array_unresolved.inc").write_text(unresolved(args.instance))
+    (args.folder / "array_unresolved.inc").write_text(unresolved(args.instance, final=True))
+    (args.folder / "array_unresolved_op.inc").write_text(unresolved(args.instance, final=False))
 
 
 if __name__ == "__main__":

@@ -203,9 +203,9 @@ class TrimResult:
     unresolved_cells: int = None
 
 
-# The rails settle from the written state within about 10 us (bench line), and
-# the final point of the transient is read.
-SETTLE_US      = 12
+# The cell bias settles from the written state to within 0.1 mV in about 8 us
+# (bench line, tt), and the final point of the transient is read.
+SETTLE_US      = 8
 SETTLE_STEP_US = 0.1
 MAX_STEP_US    = 0.5
 
