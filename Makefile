@@ -96,13 +96,13 @@ trim-extremes: build
 
 # Line regulation at the trim extremes of both rails, every corner and temperature
 line-codes: build
-	scripts/record_run.sh runs/line_codes.txt \
+	scripts/record_run.sh runs/line_codes.md \
 	  "$(SIGNOFF) sim -j $(RUN_JOBS) $(CONFIG) line --at trim_sl=0,15 --at trim_vm=0,15"
 
 # Each block's shortest bench at the crossings of the specified ranges
 CROSSINGS := ss_cold_low,ff_hot_low,sf_cold_low,fs_hot_high,ff_rc_high,ss_rc_low
 corner-crossings: build
-	scripts/record_run.sh runs/corner_crossings.txt \
+	scripts/record_run.sh runs/corner_crossings.md \
 	  "$(SIGNOFF) sim -j $(RUN_JOBS) signoff/crossings/zebret.toml startup line snm --corner $(CROSSINGS)" \
 	  "$(SIGNOFF) sim -j $(RUN_JOBS) signoff/crossings/zebret.toml stability --corner $(CROSSINGS)" \
 	  "$(SIGNOFF) sim -j $(RUN_JOBS) signoff/crossings/zebret.toml array_rw --corner $(CROSSINGS)"

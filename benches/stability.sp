@@ -32,9 +32,11 @@ iextra vm vsl dc {iload}
 * injection and Ti is the ratio of the currents into the rail side and into
 * the sense side under current injection.
 .control
-* Gmin stepping can end at the unstable middle of the written cells, so it is
-* skipped. The cell count below shows which state the operating point found.
-option gminsteps=0
+* Gmin stepping can end at the unstable middle of the written cells, and
+* source stepping fails at ss, so the operating point is taken by a transient
+* from the written state. The cell count below shows which state it found.
+option gminsteps=0 srcsteps=0
+optran 1 0 0 20n 30u 0
 op
 let footer_ota_out_v  = v(xreg.xfooter.gp)
 let footer_pass_vds_v = v(vsl)

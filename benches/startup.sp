@@ -20,7 +20,9 @@ rref     vref_in  VREF  1k
 * Sequence through kit buffers
 * ------------------------------------------------------------------------------
 * The macro enters SETTLE: reg_en rises at 1 us with the switches closed, and
-* the switches open at 3 us as in RETAIN.
+* the switches open at 3 us as in RETAIN. The rails are read 16 us later,
+* because the 20 pF pads hold VM up for up to 10 us after release at 1.98 V,
+* until the bleed has drained them through the 100 kohm pin resistors.
 ven      en_in    0  pwl(0 0 1u 0 1.1u {vdd})
 vswon    swon_in  0  pwl(0 {vdd} 3u {vdd} 3.1u 0)
 xbuf_en  en_in    VSS VSS VDD VDD reg_en sky130_fd_sc_hd__buf_2
@@ -66,12 +68,12 @@ cvslp vsl_pin VSS  20p   $ test pad
 * and start-up is judged against an absolute 45 mV (about 80 % of the least
 * drop, at -40 C), so that a reference stuck near zero cannot pass.
 .control
-tran 2n 10u
+tran 2n 20u
 meas tran t_enable when v(reg_en)=0.9 rise=1
 meas tran t_start when v(xreg.xbias.nsrc)=45m rise=1 from=1u
-meas tran drop_final avg v(xreg.xbias.nsrc) from=9u to=10u
-meas tran vm_final avg v(vm) from=9u to=10u
-meas tran vsl_final avg v(vsl) from=9u to=10u
+meas tran drop_final avg v(xreg.xbias.nsrc) from=19u to=20u
+meas tran vm_final avg v(vm) from=19u to=20u
+meas tran vsl_final avg v(vsl) from=19u to=20u
 let start_us = (t_start - t_enable)*1e6
 let reference_mv = drop_final*1000
 let vm_final_mv = vm_final*1000

@@ -138,9 +138,9 @@ Rail benches settled at the array's metastable point.
    10 pA hold on each high node. The line and trim benches now settle by a
    gear transient from initial conditions (written cells, rails, pins, bias
    and bitlines), the operating-point margins are read at the end of such a
-   transient, and the stability operating point skips gmin stepping, which
-   lands on the written state through source stepping and ngspice's transient
-   operating point. Every rail bench prints its unresolved cells.
+   transient, and the stability operating point skips gmin and source stepping
+   and is taken by ngspice's transient operating point from the written state
+   (source stepping failed at ss with the extracted regulators). Every rail bench prints its unresolved cells.
 
 Trapezoidal ringing on the rails.
    With a 0.5 us step the trapezoidal rule alternated the cell bias by 8 mV

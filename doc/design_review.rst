@@ -181,7 +181,8 @@ with the run that made them.
        the written checkerboard (initial conditions, nodesets and a 10 pA
        hold on each high node); line and trim settle by a transient from that
        state, regulators_op reads its margins at the end of one, and the
-       stability operating point skips gmin stepping
+       stability operating point is taken by ngspice's transient operating
+       point from the written state
      - rows line_array_written, stability_array_written, trim_array_written
        and regulators_op_array_written hold the unresolved cells at 0 in CI
        (covered)
