@@ -15,7 +15,7 @@ JOBS ?= $(shell python3 -c "import os; gib = os.sysconf('SC_PAGE_SIZE') * os.sys
 export TMPDIR := /tmp
 
 .PHONY: all build layouts layout-png retention-typical test unit rtl-test signoff pending \
-        trim-extremes line-codes corner-crossings array-check timing clean
+        operating-points trim-extremes line-codes corner-crossings array-check timing clean
 
 # ------------------------------------------------------------------------------
 # Main job: retention at the typical corner
@@ -88,6 +88,12 @@ pending:
 # Each writes its output under runs/, failures included. Two jobs keep the
 # memory of a run beside CI's.
 RUN_JOBS ?= 2
+
+# Saturation margins read from the schematic regulators, whose devices the
+# extraction renumbers
+operating-points: build
+	scripts/record_run.sh runs/operating_points.txt \
+	  "$(SIGNOFF) sim -j $(RUN_JOBS) --schematic $(CONFIG) regulators_op --at vdd=1.62 --at trim_sl=0,15 --at trim_vm=0,15"
 
 trim-extremes: build
 	scripts/record_run.sh runs/trim_extremes.txt \
