@@ -9,8 +9,8 @@ CONFIG  := signoff/zebret.toml
 SEQ_NET := build/spice/sleep_sequencer.spice
 
 # Each macro transient holds about 3 GB, because every kit device instance
-# carries its own copy of the model bins, so the job count follows memory too, at 3.5 GB a job.
-JOBS ?= $(shell python3 -c "import os; gib = os.sysconf('SC_PAGE_SIZE') * os.sysconf('SC_PHYS_PAGES') / 2**30; print(max(1, min(len(os.sched_getaffinity(0)), int(gib // 3.5))))")
+# carries its own copy of the model bins, so the job count follows memory too, at 3.2 GiB a job.
+JOBS ?= $(shell python3 -c "import os; gib = os.sysconf('SC_PAGE_SIZE') * os.sysconf('SC_PHYS_PAGES') / 2**30; print(max(1, min(len(os.sched_getaffinity(0)), int(gib // 3.2))))")
 
 export TMPDIR := /tmp
 
@@ -51,7 +51,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layouts: $(LAYOUTS)
 
-build/layout/%.mag: layout/%.tcl
+build/layout/%.mag: layout/%.tcl $(wildcard layout/include/*.tcl)
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null > build/layout/$*.log 2>&1 || { tail -20 build/layout/$*.log; exit 1; }
 	@test -f $@ || { echo "layout/$*.tcl wrote no $@"; exit 1; }
