@@ -49,42 +49,24 @@ The ports are listed below. Digital ports are 1.8 V CMOS levels on VDD.
 
 ## 3 Results
 
-The table below gives every row of the specification and of the project, its
-limit, the worst figure and where it was found. Every figure is from the
-schematic, because no layout is drawn yet. The retention rows come from
-`bash .ci/run` on a clean clone of this commit's parent on 2026-12-23, the rest
-from the run before it on a clean clone of the first cut (runs/ci_time.md),
-whose benches and cells were the same. Rows marked open are listed in
+The circuits changed in every block since the first cut was signed off, so
+the first cut's figures no longer describe the macro and are withdrawn. The
+figures below are the ones that a committed record under runs/ holds for this
+design. The whole `signoff run` of signoff/zebret.toml on this design had not
+finished when these records were written (runs/ci_time.md), so every other row
+is still to be reported from its report, and the open items are listed in
 signoff/pending.
 
-| Row | Limit | Worst | Where | Status |
+| Row | Limit | Figure | Where | Record |
 |---|---|---|---|---|
-| retention_typical, bit errors | 0 | 0 | tt, patterns 0 and 1 | met |
-| retention, bit errors | 0 | 0 | tt, ss, ff, fs and sf, patterns 0 and 1 | met |
-| retention_bias_min | 700 mV or more | 637.8 mV | ss (fs 678.4 mV, tt 717.0 mV) | open |
-| retention_bias_settled | 700 to 900 mV | 791.9 to 813.7 mV | fs and ff | met |
-| line_regulation | 20 mV or less | 7.4 mV | tt, 125 C | met |
-| trim, after trim | 30 mV or less | 17.9 mV | ff, 125 C, 40 samples a condition | met |
-| trim_spread_before (stretch) | none | 39.3 mV | ff, 125 C | measured |
-| hold_snm | 80 mV or more | 207.5 mV | sf, -40 C, 40 samples | met |
-| footer_phase_margin | 50 deg or more | 87.6 deg | tt, iload 0 | met |
-| header_phase_margin | 50 deg or more | 86.1 deg | tt, iload 0 | met |
-| bias_startup | 1.0 us or less | 0.0097 us | ss, -40 C | met |
-| wake, rail error after 200 ns | 20 mV or less | 0.49 mV | ss | met |
-| sleep_current | 10 uA or less | 6.59 uA | tt | met |
-| sleep_current_hot (stretch) | 20 uA or less | 9.47 uA | ff | met |
-| sleep_bias_settled | 700 to 900 mV | 795.9 mV | tt | met |
-| wake_bias_settled | 700 to 900 mV | 793.3 mV | ss | met |
-| sleep_entry_bias | 700 mV or more | 711.7 mV | tt | met |
-| wake_entry_bias | 700 mV or more | 628.9 mV | ss | open |
-| model_agreement, ripple_rejection | 10 mV, 30 dB | not built | | open |
-| sequencer_bench, sequencer_reset, sequencer routing and slack | 0, 0, 0, 0 ns | not built | | open |
+| loop_headroom (schematic regulators) | 0 mV or more | 15.0 mV | ff, 1.62 V, codes 0 and 0 | runs/operating_points.txt |
+| regulators_op_array_written (schematic regulators) | 0 cells | 0 cells | every corner, 1.62 V, codes 0 and 15 | runs/operating_points.txt |
+| bias_generator, trim_ladder, footer_regulator, header_regulator: DRC, LVS, extraction and own row | zero errors, match | SIGNOFF PASS each | tt, ss, ff, sf, fs | runs/ci_time.md |
+| planted layout fault kick_via_missing | caught by LVS | caught | bias_generator | runs/ci_time.md |
+| line, snm, startup and stability at the corner crossings | as the rows | see the record | six crossings | runs/corner_crossings.md |
 
-The sequencer's RTL test passes 196 checks and catches each of its four planted
-bugs (runs/sequencer_rtl_mutations.md). The operating points of DR-2 keep every
-stack above its saturation floor at ss and sf with codes 0 and 15
-(runs/operating_points.txt), and the trim extremes of DR-8 meet the line and
-phase-margin rows (runs/trim_extremes.txt).
+The sequencer's tests pass on the RTL (237 checks) and on the Yosys netlist
+(226 checks) and catch each of the five planted bugs (runs/ci_time.md).
 
 ## 4 Use
 
