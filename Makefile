@@ -8,9 +8,10 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/zebret.toml
 SEQ_NET := build/spice/sleep_sequencer.spice
 
-# Each macro transient holds about 3 GB, because every kit device instance
-# carries its own copy of the model bins, so the job count follows memory too, at 3.2 GiB a job.
-JOBS ?= $(shell python3 -c "import os; gib = os.sysconf('SC_PAGE_SIZE') * os.sysconf('SC_PHYS_PAGES') / 2**30; print(max(1, min(len(os.sched_getaffinity(0)), int(gib // 3.2))))")
+# Each macro transient holds up to 4 GB, because every kit device instance
+# carries its own copy of the model bins, so the job count follows memory too,
+# at 4.2 GiB a job.
+JOBS ?= $(shell python3 -c "import os; gib = os.sysconf('SC_PAGE_SIZE') * os.sysconf('SC_PHYS_PAGES') / 2**30; print(max(1, min(len(os.sched_getaffinity(0)), int(gib // 4.2))))")
 
 export TMPDIR := /tmp
 

@@ -30,9 +30,9 @@ xbuf_pchg pchg_in  VSS VSS VDD VDD pchg_b  sky130_fd_sc_hd__buf_2
 * ------------------------------------------------------------------------------
 * Trim codes
 * ------------------------------------------------------------------------------
-* One DC source a rail, so that the trim procedure can alter a code in place.
-vtrim_sl code_sl 0 {trim_sl}
-vtrim_vm code_vm 0 {trim_vm}
+* One PWL source a rail, so that the trim procedure can step a code in place.
+vtrim_sl code_sl 0 pwl(0 {trim_sl} 1 {trim_sl})
+vtrim_vm code_vm 0 pwl(0 {trim_vm} 1 {trim_vm})
 bsl0 sl0_in 0 v = v(VDD) * (floor(v(code_sl)/1) - 2*floor(v(code_sl)/2))
 bsl1 sl1_in 0 v = v(VDD) * (floor(v(code_sl)/2) - 2*floor(v(code_sl)/4))
 bsl2 sl2_in 0 v = v(VDD) * (floor(v(code_sl)/4) - 2*floor(v(code_sl)/8))
@@ -73,4 +73,10 @@ cvslp vsl_pin VSS 20p  $ test pad
 .ic      v(vm)=1.1 v(vsl)=0.3 v(vm_pin)=1.1 v(vsl_pin)=0.3
 .ic      v(reg_en)={vdd} v(pchg_b)=0 v(xreg.vbn)=0.55 v(xreg.vbp)={vdd - 0.65}
 .ic      v(bl0)={vdd} v(blb0)={vdd} v(bl1)={vdd} v(blb1)={vdd} v(bl2)={vdd} v(blb2)={vdd} v(bl3)={vdd} v(blb3)={vdd} v(bl4)={vdd} v(blb4)={vdd} v(bl5)={vdd} v(blb5)={vdd} v(bl6)={vdd} v(blb6)={vdd} v(bl7)={vdd} v(blb7)={vdd} v(bl8)={vdd} v(blb8)={vdd} v(bl9)={vdd} v(blb9)={vdd} v(bl10)={vdd} v(blb10)={vdd} v(bl11)={vdd} v(blb11)={vdd} v(bl12)={vdd} v(blb12)={vdd} v(bl13)={vdd} v(blb13)={vdd} v(bl14)={vdd} v(blb14)={vdd} v(bl15)={vdd} v(blb15)={vdd}
+.ic      v(xreg.xheader.gp)={vdd - 0.75} v(xreg.xheader.cz)={vdd - 0.75} v(xreg.xheader.nd)={vdd - 0.5}
+.ic      v(xreg.xheader.tail)=0.49 v(xreg.xfooter.gp)=0.5 v(xreg.xfooter.cz)=0.5
+.ic      v(xreg.xfooter.nd)=0.42 v(xreg.xfooter.tail)=1.04
+.ic      v(VDD)={vdd} v(en_in)={vdd} v(VREF)={vref} v(vref_in)={vref} v(xreg.vref1)=0.3 v(xreg.vref2)=1.1
+.ic      v(xbuf_sw.a_27_47#)={vdd} v(sw_on)=0 v(xswitch.sw_on_b)={vdd} v(xswitch.foot_g)=0
+.ic      v(xbuf_wl.a_27_47#)={vdd} v(wl)=0 v(xbuf_pchg.a_27_47#)={vdd}
 .nodeset v(vm)=1.1 v(vsl)=0.3 v(vm_pin)=1.1 v(vsl_pin)=0.3

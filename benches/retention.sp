@@ -39,7 +39,11 @@ rreference vref_src VREF 1k
 * ------------------------------------------------------------------------------
 * Stimulus through kit buffers
 * ------------------------------------------------------------------------------
-vclock   clk_free 0 pulse(0 {vio} 50n {tr} {tr} {50n - tr} 100n)
+* Free clock in the write and read windows only, so that the sources are quiet
+* in sleep and the time step follows the rails there. The second train keeps
+* the phase of the first.
+vclock   clk_read 0        pulse(0 {vio} 50n      {tr} {tr} {50n - tr} 100n 35)
+vclock2  clk_free clk_read pulse(0 {vio} 13550n   {tr} {tr} {50n - tr} 100n 28)
 vclocken clk_en   0 pwl(0 {vio} {tstop} {vio} {tstop + tr} 0 {trun} 0 {trun + tr} {vio})
 xclkgate clk_free clk_en 0 0 VDD VDD clk_gated sky130_fd_sc_hd__and2_1
 xclkbuf  clk_gated 0 0 VDD VDD CLK sky130_fd_sc_hd__buf_1
@@ -56,19 +60,23 @@ xcebuf ce_src 0 0 VDD VDD CE sky130_fd_sc_hd__buf_1
 vwe we_src 0 pwl(0 0 200n 0 {200n + tr} {vio} 1800n {vio} {1800n + tr} 0)
 xwebuf we_src 0 0 VDD VDD WE sky130_fd_sc_hd__buf_1
 
-* address counter, one row a cycle
-va0 a0_src 0 pulse(0 {vio} 300n  {tr} {tr} {100n - tr} 200n)
-va1 a1_src 0 pulse(0 {vio} 400n  {tr} {tr} {200n - tr} 400n)
-va2 a2_src 0 pulse(0 {vio} 600n  {tr} {tr} {400n - tr} 800n)
-va3 a3_src 0 pulse(0 {vio} 1000n {tr} {tr} {800n - tr} 1600n)
+* address counter, one row a cycle, in the write and read windows
+va0  a0_write 0        pulse(0 {vio} 300n   {tr} {tr} {100n - tr} 200n  8)
+va0r a0_src   a0_write pulse(0 {vio} 14500n {tr} {tr} {100n - tr} 200n  9)
+va1  a1_write 0        pulse(0 {vio} 400n   {tr} {tr} {200n - tr} 400n  4)
+va1r a1_src   a1_write pulse(0 {vio} 14400n {tr} {tr} {200n - tr} 400n  5)
+va2  a2_write 0        pulse(0 {vio} 600n   {tr} {tr} {400n - tr} 800n  2)
+va2r a2_src   a2_write pulse(0 {vio} 14200n {tr} {tr} {400n - tr} 800n  3)
+va3  a3_write 0        pulse(0 {vio} 1000n  {tr} {tr} {800n - tr} 1600n 1)
+va3r a3_src   a3_write pulse(0 {vio} 15400n {tr} {tr} {800n - tr} 1600n 1)
 xa0buf a0_src 0 0 VDD VDD A0 sky130_fd_sc_hd__buf_1
 xa1buf a1_src 0 0 VDD VDD A1 sky130_fd_sc_hd__buf_1
 xa2buf a2_src 0 0 VDD VDD A2 sky130_fd_sc_hd__buf_1
 xa3buf a3_src 0 0 VDD VDD A3 sky130_fd_sc_hd__buf_1
 
 * checkerboard data, inverted by pattern = 1
-vdeven deven_src 0 pulse({pattern * vio} {(1 - pattern) * vio} 300n {tr} {tr} {100n - tr} 200n)
-vdodd  dodd_src  0 pulse({(1 - pattern) * vio} {pattern * vio} 300n {tr} {tr} {100n - tr} 200n)
+vdeven deven_src 0 pulse({pattern * vio} {(1 - pattern) * vio} 300n {tr} {tr} {100n - tr} 200n 8)
+vdodd  dodd_src  0 pulse({(1 - pattern) * vio} {pattern * vio} 300n {tr} {tr} {100n - tr} 200n 8)
 xd0buf  deven_src 0 0 VDD VDD D0  sky130_fd_sc_hd__buf_1
 xd1buf  dodd_src  0 0 VDD VDD D1  sky130_fd_sc_hd__buf_1
 xd2buf  deven_src 0 0 VDD VDD D2  sky130_fd_sc_hd__buf_1

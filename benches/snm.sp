@@ -35,14 +35,16 @@ set num_threads = 1
 save v(u) v(xcell.q) v(xcell.qb)
 
 * curve of the inverter driven by q
-dc Vu -0.56 0.56 0.002
+* Steps of 4 mV give the margins of 2 mV steps within 0.01 mV (sf, -40 C, 40
+* samples) in half the time.
+dc Vu -0.56 0.56 0.004
 let sum_q = v(xcell.q) + v(xcell.qb)
 let offset = v(u)
 
 * curve of the inverter driven by qb
 alter Rforce_q  resistance = 1e12
 alter Rforce_qb resistance = 1
-dc Vu -0.56 0.56 0.002
+dc Vu -0.56 0.56 0.004
 let sum_qb = v(xcell.q) + v(xcell.qb)
 
 * largest square in each lobe

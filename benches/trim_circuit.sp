@@ -3,8 +3,8 @@
 * ------------------------------------------------------------------------------
 * The trim procedure loads this circuit with the corner's header and cells, and
 * sets the codes and the supply through the sources vtrim_sl, vtrim_vm and
-* vbench. The pins are read with no load current, so they equal the rails
-* behind their 100 kohm.
+* vbench. It reads the rails, which the pins equal once their 100 kohm and
+* 20 pF pad have settled.
 
 .include rails.inc
 

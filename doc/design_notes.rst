@@ -198,6 +198,26 @@ Stop and resume through the shared library.
    Switching the trim codes inside one transient with stop and resume crashed
    libngspice at resume. Each trim measurement is its own transient.
 
+Trim read at pins that had not settled.
+   The trim procedure read VM and VSL at their pins, which sit behind 100 kohm
+   and a 20 pF pad (2 us), after 8 us. The pins were still about 3 mV off
+   their rails, so a code could be picked from a reading more than half a step
+   out. The procedure now reads the rails themselves.
+
+A kicked start of every rail transient.
+   With uic, the supply, the reference, the switch gates and the loop nodes all
+   started at 0 V, so the first nanosecond drove VM to 1.4 V through the
+   sleep switches and the header pass, and each transient spent most of its
+   time points on that kick. The rail fixture now starts the supply, the
+   reference, the ladder taps, the switch drivers and both OTAs near their
+   working values. A trim measurement takes about 4 s of CPU instead of 9 s.
+
+Cells flipped by a loose charge tolerance.
+   A chgtol of 1e-13 took a quarter fewer time points in the trim transients,
+   but at ss, 125 C and 1.62 V one step of 75 ns jumped 64 cells to their other
+   state or to their middle, which the unresolved count showed. The default
+   chgtol is kept.
+
 Drawing the core.
    The layout scripts met metal1 spacing and minimum-area faults at the kit's
    gate pads, a port label wider than its wire that left the VREF port

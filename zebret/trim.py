@@ -203,28 +203,34 @@ class TrimResult:
     unresolved_cells: int = None
 
 
-# The cell bias settles from the written state to within 0.1 mV in about 8 us
-# (bench line, tt), and the final point of the transient is read.
-SETTLE_US      = 8
+# From the written state the rails settle in 5 us, and in a further 3 us after
+# a code step, to within 0.4 mV of a 15 us settle (tt, -40 to 125 C, 1.62 and
+# 1.98 V). The rails themselves are read, because their pins sit behind
+# 100 kohm and a 20 pF pad.
+SETTLE_US      = 5
+STEP_US        = 3
+RAMP_US        = 0.05
 SETTLE_STEP_US = 0.1
 MAX_STEP_US    = 0.5
 
 
-def set_point(session, temp, vdd, code_sl, code_vm):
-    # The codes and the supply are DC sources of the circuit, altered in place,
-    # and the temperature is an option, so the deck is parsed once and the
-    # mismatch draw holds for the whole session.
-    session.command(f"alter vtrim_sl dc = {code_sl}")
-    session.command(f"alter vtrim_vm dc = {code_vm}")
+def set_codes(session, source, before, after):
+    # Each code source is a PWL, so that one transient holds the code in
+    # force before trim and then steps to the picked one.
+    switch = SETTLE_US * 1e-6
+    ramp = RAMP_US * 1e-6
+    session.command(f"alter @{source}[pwl] = [ 0 {before} {switch:g} {before} "
+                    f"{switch + ramp:g} {after} 1 {after} ]")
+
+
+def set_point(session, temp, vdd, codes_before, codes_after):
+    # The supply is a DC source of the circuit, altered in place, and the
+    # temperature is an option, so the deck is parsed once and the mismatch
+    # draw holds for the whole session.
+    set_codes(session, "vtrim_sl", codes_before[0], codes_after[0])
+    set_codes(session, "vtrim_vm", codes_before[1], codes_after[1])
     session.command(f"alter vbench dc = {vdd}")
     session.command(f"option temp = {temp}")
-
-
-def read_last(session, vm_node, vsl_node):
-    session.command(f"let zebret_vm = v({vm_node})[length(v({vm_node})) - 1]")
-    session.command(f"let zebret_vsl = v({vsl_node})[length(v({vsl_node})) - 1]")
-    text = session.command("print zebret_vm zebret_vsl")
-    return read_rails(text, "zebret_vm", "zebret_vsl")
 
 
 def settle(session, length_us):
@@ -236,11 +242,47 @@ def settle(session, length_us):
     session.command(f"tran {SETTLE_STEP_US}u {length_us}u 0 {MAX_STEP_US}u uic")
 
 
-def measure(session, vm_node, vsl_node, temp, vdd, code_sl, code_vm):
-    """Rails in volts at one temperature, supply and pair of codes."""
-    set_point(session, temp, vdd, code_sl, code_vm)
+def read_last(session, vm_node, vsl_node):
+    session.command(f"let zebret_vm = v({vm_node})[length(v({vm_node})) - 1]")
+    session.command(f"let zebret_vsl = v({vsl_node})[length(v({vsl_node})) - 1]")
+    text = session.command("print zebret_vm zebret_vsl")
+    return read_rails(text, "zebret_vm", "zebret_vsl")
+
+
+def read_at(session, vm_node, vsl_node, time_us):
+    # The PWL corner of the code step is a breakpoint, so a time point lies
+    # exactly at the switch.
+    session.command(f"meas tran zebret_vm_at find v({vm_node}) at={time_us}u")
+    session.command(f"meas tran zebret_vsl_at find v({vsl_node}) at={time_us}u")
+    text = session.command("print zebret_vm_at zebret_vsl_at")
+    return read_rails(text, "zebret_vm_at", "zebret_vsl_at")
+
+
+def measure_trim_point(session, vm_node, vsl_node):
+    """Rails in volts at 27 C, 1.8 V and the nominal codes."""
+    nominal = (CODE_NOMINAL, CODE_NOMINAL)
+    set_point(session, TRIM_TEMP, TRIM_VDD, nominal, nominal)
     settle(session, SETTLE_US)
     return read_last(session, vm_node, vsl_node)
+
+
+def measure_check(session, vm_node, vsl_node, temp, vdd, codes):
+    """Rails before trim (nominal codes) and after it (picked codes)."""
+    set_point(session, temp, vdd, (CODE_NOMINAL, CODE_NOMINAL), codes)
+    settle(session, SETTLE_US + STEP_US)
+    before = read_at(session, vm_node, vsl_node, SETTLE_US)
+    after = read_last(session, vm_node, vsl_node)
+    return before, after
+
+
+def save_nodes(session, nodes, check):
+    """Keeps only the rails and the nodes that the array check reads."""
+    names = [f"v({node})" for node in nodes]
+    if check:
+        names += sorted(set(re.findall(r"v\([^()]+\)", Path(check).read_text())))
+    # ngspice truncates long command lines, and each save adds to the list
+    for start in range(0, len(names), 32):
+        session.command("save " + " ".join(names[start:start + 32]))
 
 
 def count_unresolved(session, check):
@@ -270,19 +312,17 @@ def run_trim(circuit, vm_node, vsl_node, header, netlist, vdd, temp,
         ".end",
     ])
 
+    save_nodes(session, (vm_node, vsl_node), check)
+
     unresolved = 0
-    vm_trim, vsl_trim = measure(session, vm_node, vsl_node, TRIM_TEMP, TRIM_VDD,
-                                CODE_NOMINAL, CODE_NOMINAL)
+    vm_trim, vsl_trim = measure_trim_point(session, vm_node, vsl_node)
     if check:
         unresolved = max(unresolved, count_unresolved(session, check))
     code_sl = pick_code(vsl_trim, VSL_NOMINAL)
     code_vm = pick_code(vm_trim, VM_NOMINAL)
 
-    vm_before, vsl_before = measure(session, vm_node, vsl_node, temp, vdd,
-                                    CODE_NOMINAL, CODE_NOMINAL)
-    if check:
-        unresolved = max(unresolved, count_unresolved(session, check))
-    vm_after, vsl_after = measure(session, vm_node, vsl_node, temp, vdd, code_sl, code_vm)
+    (vm_before, vsl_before), (vm_after, vsl_after) = measure_check(
+        session, vm_node, vsl_node, temp, vdd, (code_sl, code_vm))
     if check:
         unresolved = max(unresolved, count_unresolved(session, check))
 
@@ -349,6 +389,7 @@ def main(argv=None):
     print(f"code_vm = {result.code_vm}")
     print(f"bias_error_before_mv = {result.bias_error_before_mv:.3f}")
     print(f"bias_error_mv = {result.bias_error_mv:.3f}")
+    print(f"bias_error_uv = {1000 * result.bias_error_mv:.0f}")
     if result.unresolved_cells is not None:
         print(f"unresolved_cells = {result.unresolved_cells}")
     sys.stdout.flush()

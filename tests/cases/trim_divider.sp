@@ -9,8 +9,8 @@
 .param offset_vm = -0.023
 
 * Codes and supply, set by the trim procedure
-vtrim_sl  code_sl  0  8
-vtrim_vm  code_vm  0  8
+vtrim_sl  code_sl  0  pwl(0 8 1 8)
+vtrim_vm  code_vm  0  pwl(0 8 1 8)
 vbench    supply   0  {vdd}
 
 * Rail drives

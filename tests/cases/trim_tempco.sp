@@ -5,8 +5,8 @@
 * temperature of the kit device. VSL is an equal res_high_po divider.
 
 * Codes and supply, set by the trim procedure
-vtrim_sl  code_sl  0  8
-vtrim_vm  code_vm  0  8
+vtrim_sl  code_sl  0  pwl(0 8 1 8)
+vtrim_vm  code_vm  0  pwl(0 8 1 8)
 vbench    supply   0  {vdd}
 
 * Rail drives

@@ -8,3 +8,11 @@ below names its change, its figure and the run that made it.
 |---|---|---|---|
 | 1 | pass gates pre-biased from a replica while reg_en and sw_on are high, released with sw_on (the plan's fix of DR-4) | 628.9 mV at ss, 711.7 mV at tt (sleep bench); 637.8 mV at ss and 678.4 mV at fs (retention bench) | `bash .ci/run` on a clean clone, runs/ci_time.md |
 | 2 | attempt 1 plus a minimum-current clamp on each pass gate: a copy of one pass finger against a 1/8-unit sink holds the pass near 0.25 uA while the OTA is saturated, and is idle in regulation | 747.2 mV at ss, 767.3 mV at tt on a copy of the sleep bench; phase margins 85.7 degrees or more at tt, ss and ff; line 7.56 mV at tt and 125 C | `signoff sim` from a scratch configuration on the changed regulator cells; not run at sf and fs or in the retention bench, so not in the product yet |
+| 3 | attempt 2 in the product, with the regulators extracted from the drawn core (no change to the clamp) | 647.2 mV at tt, pattern 0 (retention bench, twice: the committed bench and the bench with quiet sources in sleep, which gave the same figure); 643.1 mV at tt and 729.9 mV at ss (sleep and wake deck) | `signoff sim signoff/zebret.toml retention --corner tt --at pattern=0` and `signoff sim -j 2 signoff/zebret.toml sleep wake --corner tt,ss`, on commit 15e2208's decks, 2026-12-23 |
+
+After attempt 3 the rows retention_bias_min and sleep_entry_bias stand in
+signoff/pending. In the retention run at tt, VM fell from 1.80 V at switch
+release (3.45 us) to its target by 5.2 us at about 0.4 V/us, while VDD rose to
+1.98 V, and went on to 0.95 V at 5.53 us before the header loop caught it. The
+bias then settled at 793.7 mV. The run at ss dips less, because the array
+leaks less and VM falls more slowly.
