@@ -40,3 +40,27 @@ Each trim run is one ngspice session of one mismatch sample, which loads about
 The 600 trim runs therefore cost about 300 CPU-minutes on their own, twice the
 whole budget, and the ten retention runs about 140. ci_time stays in
 signoff/pending.
+
+## Second round
+
+The attempts below were made on 2026-12-23 from the working tree after commit
+15e2208, on this machine, with other simulations sharing it. Times are user
+CPU seconds from ngspice's `rusage` or from `/usr/bin/time`, on the mismatch
+draw of one sample at tt and 125 C unless the row says otherwise.
+
+| Attempt | Change | Effect | Kept |
+|---|---|---|---|
+| trim 5 | the array check reads only saved vectors (`save` of the rails and the 512 storage nodes) | the unresolved count from 6.4 s to 0.3 s a measurement | yes |
+| trim 6 | initial conditions on the supply, the reference, the ladder taps, the switch drivers and both OTAs, so that the uic start does not kick VM to 1.4 V | a 5 us settle from 9.3 s to 3.4 s, iterations of the whole session from 2,017 to 802 | yes |
+| trim 7 | the rails read in place of their pins, and the check before and after trim in one transient with a PWL code step at 5 us | two transients a run instead of three; rails within 0.4 mV of a 15 us settle; eight runs at ff and ss, -40 and 125 C, 2 samples: 113 s user and 20 s system in all | yes |
+| trim 8 | `chgtol = 1e-13` | a quarter fewer time points, but at ss, 125 C and 1.62 V one step jumped 64 cells out of their state | no |
+| trim 9 | an operating point with nodesets on every working node, no gmin or source stepping | 26 to 30 s an operating point, through ngspice's transient fallback | no |
+| stability 1 | the rail initial conditions of trim 6, operating point by `optran` over 8 us in steps of up to 100 ns instead of 30 us in 20 ns steps | one run at tt, iload 0, from 329 s (30 us with the same initial conditions) to 178 s; phase margins within 0.12 degrees | yes |
+| snm 1 | butterfly sweeps in 4 mV steps instead of 2 mV | 80 runs at sf and -40 C from 129 s to 71 s; every margin within 0.01 mV | yes |
+| retention 4 | time step at most 20 ns (commit 15e2208's bench, sources running through sleep) | 1,426 s; 64 bit errors and 647.3 mV | no |
+| retention 5 | time step at most 50 ns (as attempt 4) | 1,549 s; 8 bit errors | no |
+| retention 6 | clock, address and data sources run only in the write and read windows (pulse counts), time step still at most 2 ns | 0 bit errors, bias 647.2 and 793.7 mV, the same as the bench it replaces; its CPU time is taken from the clean-clone report (runs/ci_time.md) | yes |
+
+Attempts 4 and 5 put bit errors into a run that has none with steps of at
+most 2 ns, so the macro transients keep that step. Each macro transient holds up
+to 4 GB, so make test now gives signoff one job for each 4.2 GiB.
