@@ -4,71 +4,14 @@
 # Coordinates are in um. Wiring runs horizontal on metal2 and vertical on
 # metal3; metal1 and local interconnect stay inside each device group.
 
+set include [file normalize [file join [file dirname [info script]] include]]
+
 drc off
 cd build/layout
 cellname rename (UNNAMED) bias_generator
 snap internal
 
-# ------------------------------------------------------------------------------
-# Drawing helpers
-# ------------------------------------------------------------------------------
-
-proc um {value} { return [expr {round($value * 200)}] }
-
-proc rect {layer x1 y1 x2 y2} {
-    box [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
-        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
-    paint $layer
-}
-
-proc hwire {layer y x1 x2 {width 0.2}} {
-    set half [expr {$width / 2.0}]
-    rect $layer [expr {min($x1, $x2) - $half}] [expr {$y - $half}] \
-        [expr {max($x1, $x2) + $half}] [expr {$y + $half}]
-}
-
-proc vwire {layer x y1 y2 {width 0.2}} {
-    set half [expr {$width / 2.0}]
-    rect $layer [expr {$x - $half}] [expr {min($y1, $y2) - $half}] \
-        [expr {$x + $half}] [expr {max($y1, $y2) + $half}]
-}
-
-# Contact stack between two levels (0 li, 1 metal1, 2 metal2, 3 metal3)
-proc stack {x y from to} {
-    set pads {li 0.25 m1 0.32 m2 0.38 m3 0.5}
-    set cuts {viali 0.17 via1 0.26 via2 0.28}
-    for {set level $from} {$level <= $to} {incr level} {
-        set size [lindex $pads [expr {2 * $level + 1}]]
-        set half [expr {$size / 2.0}]
-        rect [lindex $pads [expr {2 * $level}]] [expr {$x - $half}] [expr {$y - $half}] \
-            [expr {$x + $half}] [expr {$y + $half}]
-    }
-    for {set level $from} {$level < $to} {incr level} {
-        set size [lindex $cuts [expr {2 * $level + 1}]]
-        set half [expr {$size / 2.0}]
-        rect [lindex $cuts [expr {2 * $level}]] [expr {$x - $half}] [expr {$y - $half}] \
-            [expr {$x + $half}] [expr {$y + $half}]
-    }
-}
-
-# Kit device centred on (cx, cy), optionally turned by a quarter
-proc device {name type cx cy turn args} {
-    box 0 0 0 0
-    magic::gencell sky130::$type $name {*}$args
-    select cell $name
-    if {$turn} { rotate 90 }
-    set bounds [box values]
-    set width  [expr {[lindex $bounds 2] - [lindex $bounds 0]}]
-    set height [expr {[lindex $bounds 3] - [lindex $bounds 1]}]
-    move to [expr {[um $cx] - $width / 2}]i [expr {[um $cy] - $height / 2}]i
-    select clear
-}
-
-proc pin {name layer x y index} {
-    box [um [expr {$x - 0.2}]] [um [expr {$y - 0.2}]] [um [expr {$x + 0.2}]] [um [expr {$y + 0.2}]]
-    label $name c $layer
-    port make $index
-}
+source [file join $include draw.tcl]
 
 # ------------------------------------------------------------------------------
 # Floorplan
@@ -96,7 +39,7 @@ set gate_column [expr {$array_x + 2 * $pitch_x - 1.715}]
 # ------------------------------------------------------------------------------
 # Shared diffusion makes the series chain: stripe 0 is VDD, stripe 5 is start.
 
-device pullup sky130_fd_pr__pfet_01v8 52.0 2.0 0 w 0.5 l 20 nf 5 guard 1
+device_turned pullup sky130_fd_pr__pfet_01v8 52.0 2.0 0 w 0.5 l 20 nf 5 guard 1
 rect li 0.62 1.915 1.36 2.085
 rect m1 1.44 2.455 102.56 2.685
 foreach x {20.0 52.0 85.0} {
@@ -121,7 +64,7 @@ stack $vss_trunk $vss_rail_y 1 3
 # Turned to lie horizontally. Stripe i sits at y(i); its ends are at
 # x = 31.5 -+ 29.0.
 
-device degeneration sky130_fd_pr__res_high_po_0p35 31.5 9.6 1 l 56 nx 8 guard 1
+device_turned degeneration sky130_fd_pr__res_high_po_0p35 31.5 9.6 1 l 56 nx 8 guard 1
 proc stripe_y {index} { return [expr {9.6 + ($index - 3.5) * 0.83}] }
 
 foreach {first end} {2 left 4 left 6 left 1 right 3 right 5 right} {
@@ -151,7 +94,7 @@ for {set row 0} {$row < 3} {incr row} {
     set y [expr {$array_y + $row * $nfet_pitch}]
     for {set column 0} {$column < 5} {incr column} {
         set x [expr {$array_x + $column * $pitch_x}]
-        device pair_${row}_${column} sky130_fd_pr__nfet_01v8 $x $y 0 w 2 l 2 nf 1 guard 1
+        device_turned pair_${row}_${column} sky130_fd_pr__nfet_01v8 $x $y 0 w 2 l 2 nf 1 guard 1
         if {$column == 0 || $column == 4} {
             rect li [expr {$x - 1.8}] [expr {$y - 0.085}] [expr {$x - 1.06}] [expr {$y + 0.085}]
             rect li [expr {$x + 1.06}] [expr {$y - 0.085}] [expr {$x + 1.8}] [expr {$y + 0.085}]
@@ -197,7 +140,7 @@ foreach x {5.0 18.72} {
 for {set unit 0} {$unit < 6} {incr unit} {
     set x [expr {$mirror_x + $unit * $pitch_x}]
     set y $mirror_y
-    device mirror_$unit sky130_fd_pr__pfet_01v8 $x $y 0 w 1 l 2 nf 1 guard 1
+    device_turned mirror_$unit sky130_fd_pr__pfet_01v8 $x $y 0 w 1 l 2 nf 1 guard 1
     rect li [expr {$x - 1.8}] [expr {$y - 0.085}] [expr {$x - 1.06}] [expr {$y + 0.085}]
     switch $unit {
         0 - 5 {
@@ -232,14 +175,14 @@ set logic_n 8.0
 set logic_p 12.5
 set type_n sky130_fd_pr__nfet_01v8
 set type_p sky130_fd_pr__pfet_01v8
-device xmi2 $type_n 67.0 $logic_n 0 w 0.42 l 0.15 nf 1 guard 1
-device xmc1 $type_n 71.0 $logic_n 0 w 0.42 l 0.15 nf 1 guard 1
-device xms2 $type_n 75.0 $logic_n 0 w 0.42 l 0.15 nf 1 guard 1
-device xms1 $type_n 79.0 $logic_n 0 w 0.42 l 0.5  nf 1 guard 1
-device xmi1 $type_p 67.0 $logic_p 0 w 0.42 l 0.15 nf 1 guard 1
-device xmc2 $type_p 71.0 $logic_p 0 w 0.42 l 0.15 nf 1 guard 1
-device xms3a $type_n 85.0 $logic_n 0 w 2 l 2 nf 1 guard 1
-device xms3b $type_n [expr {85.0 + $pitch_x}] $logic_n 0 w 2 l 2 nf 1 guard 1
+device_turned xmi2 $type_n 67.0 $logic_n 0 w 0.42 l 0.15 nf 1 guard 1
+device_turned xmc1 $type_n 71.0 $logic_n 0 w 0.42 l 0.15 nf 1 guard 1
+device_turned xms2 $type_n 75.0 $logic_n 0 w 0.42 l 0.15 nf 1 guard 1
+device_turned xms1 $type_n 79.0 $logic_n 0 w 0.42 l 0.5  nf 1 guard 1
+device_turned xmi1 $type_p 67.0 $logic_p 0 w 0.42 l 0.15 nf 1 guard 1
+device_turned xmc2 $type_p 71.0 $logic_p 0 w 0.42 l 0.15 nf 1 guard 1
+device_turned xms3a $type_n 85.0 $logic_n 0 w 2 l 2 nf 1 guard 1
+device_turned xms3b $type_n [expr {85.0 + $pitch_x}] $logic_n 0 w 2 l 2 nf 1 guard 1
 
 # Bottom gate pads of the minimum devices are below metal1's least area
 foreach x {67.0 71.0 75.0} {
