@@ -14,5 +14,7 @@ After attempt 3 the rows retention_bias_min and sleep_entry_bias stand in
 signoff/pending. In the retention run at tt, VM fell from 1.80 V at switch
 release (3.45 us) to its target by 5.2 us at about 0.4 V/us, while VDD rose to
 1.98 V, and went on to 0.95 V at 5.53 us before the header loop caught it. The
-bias then settled at 793.7 mV. The run at ss dips less, because the array
-leaks less and VM falls more slowly.
+bias then settled at 793.7 mV. In the clean-clone run of the same benches
+(runs/ci_time.md) the least bias was 647.2 mV at tt, 664.4 mV at fs, 733.4 mV
+at sf, 765.0 mV at ss and 766.7 mV at ff, the same for both patterns. The
+cause of the spread between corners has not been analysed yet.
