@@ -235,7 +235,9 @@ with the run that made them.
      - minimum-current clamp on each pass gate
      - retention_bias_min, wake_entry_bias and sleep_entry_bias rows; row
        hold_snm_floor at a 0.67 V bias, 40 samples, every corner at -40 and
-       125 C (covered)
+       125 C; with the extracted regulators the dip still reaches 647 mV at
+       tt and 664 mV at fs, so retention_bias_min and sleep_entry_bias are
+       open in signoff/pending (runs/entry_bias_attempts.md)
    * - FC-9
      - Footer OTA output device out of saturation at ff, 125 C and 1.62 V
      - medium
@@ -266,7 +268,8 @@ with the run that made them.
      - Line regulation only at code 8
      - low
      - ``make line-codes``
-     - recorded run (planned)
+     - runs/line_codes.md: codes 0 and 15 on both rails, every corner and
+       temperature, at most 1.30 mV, no unresolved cell (covered)
    * - FC-14
      - No wire load on the core's high-impedance nodes
      - low
