@@ -212,6 +212,16 @@ A kicked start of every rail transient.
    reference, the ladder taps, the switch drivers and both OTAs near their
    working values. A trim measurement takes about 4 s of CPU instead of 9 s.
 
+Cells left at their metastable point by long gear steps.
+   In one trim run of the clean-clone CI (ss, 125 C, 1.62 V, sample 20), a
+   single gear step of 0.12 us moved 12 cells from their written state to
+   their metastable point, where the long steps then held them, because gear
+   integration damps the growth of an unstable mode whose time constant is
+   far shorter than the step. Steps of at most 0.1 us left none. Each trim
+   measurement that leaves a cell unresolved is now run again with steps of
+   at most 20 ns, and that run's rails and count are reported, with the
+   number of such runs (fine_reruns).
+
 Cells flipped by a loose charge tolerance.
    A chgtol of 1e-13 took a quarter fewer time points in the trim transients,
    but at ss, 125 C and 1.62 V one step of 75 ns jumped 64 cells to their other

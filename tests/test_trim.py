@@ -152,7 +152,7 @@ def write_header(folder, temp, vdd):
     return header
 
 
-def run_trim(tmp_path, circuit, temp, vdd, vm="vm", vsl="vsl"):
+def run_trim(tmp_path, circuit, temp, vdd, vm="vm", vsl="vsl", check=None):
     cells = tmp_path / "cells.spice"
     cells.write_text("* no cells\n")
     env = dict(os.environ,
@@ -161,9 +161,10 @@ def run_trim(tmp_path, circuit, temp, vdd, vm="vm", vsl="vsl"):
                SIGNOFF_DIR=str(tmp_path / f"run_{temp}"),
                SIGNOFF_VDD=str(vdd),
                SIGNOFF_TEMP=str(temp))
-    process = subprocess.run(
-        [sys.executable, "-m", "zebret.trim", "--circuit", str(circuit), "--vm", vm, "--vsl", vsl],
-        cwd=ROOT, env=env, capture_output=True, text=True, timeout=600)
+    command = [sys.executable, "-m", "zebret.trim", "--circuit", str(circuit), "--vm", vm, "--vsl", vsl]
+    if check:
+        command += ["--check", str(check)]
+    process = subprocess.run(command, cwd=ROOT, env=env, capture_output=True, text=True, timeout=600)
     figures = {}
     for line in process.stdout.splitlines():
         name, _, value = line.partition(" = ")
@@ -263,3 +264,24 @@ def test_runner_error_after_trim_follows_the_corner(tmp_path, temp):
     vm = vm_drive * 30e3 / (resistance(tmp_path, temp) + 30e3)
     vsl = 0.300 + 0.005 * (figures["code_sl"] - 8)
     assert figures["bias_error_mv"] == pytest.approx(1000 * abs(vm - vsl - 0.800), abs=0.05)
+
+
+def test_unresolved_cells_of_a_coarse_run_are_measured_again(tmp_path):
+    process, figures = run_trim(tmp_path, CASES / "trim_divider.sp", temp=27, vdd=1.8,
+                                check=CASES / "trim_check_coarse.inc")
+    assert process.returncode == 0, process.stderr
+
+    # Both measurements leave a cell after the coarse run, and neither after
+    # the fine one, whose rails give the same codes
+    assert figures["fine_reruns"] == 2
+    assert figures["unresolved_cells"] == 0
+    assert figures["code_sl"] == 5
+    assert figures["code_vm"] == 13
+
+
+def test_unresolved_cells_that_stay_are_reported(tmp_path):
+    process, figures = run_trim(tmp_path, CASES / "trim_divider.sp", temp=27, vdd=1.8,
+                                check=CASES / "trim_check_stuck.inc")
+    assert process.returncode == 0, process.stderr
+    assert figures["fine_reruns"] == 2
+    assert figures["unresolved_cells"] == 3

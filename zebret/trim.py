@@ -201,6 +201,7 @@ class TrimResult:
     bias_error_before_mv: float
     bias_error_mv: float
     unresolved_cells: int = None
+    fine_reruns: int = None
 
 
 # From the written state the rails settle in 5 us, and in a further 3 us after
@@ -212,6 +213,7 @@ STEP_US        = 3
 RAMP_US        = 0.05
 SETTLE_STEP_US = 0.1
 MAX_STEP_US    = 0.5
+FINE_STEP_US   = 0.02
 
 
 def set_codes(session, source, before, after):
@@ -233,13 +235,13 @@ def set_point(session, temp, vdd, codes_before, codes_after):
     session.command(f"option temp = {temp}")
 
 
-def settle(session, length_us):
+def settle(session, length_us, max_step_us=MAX_STEP_US):
     # Each transient starts from the circuit's initial conditions (the written
     # array and the rail targets), because an operating point of the array can
     # settle its cells at q = qb. Gear integration, because the trapezoidal
     # rule rings from step to step on the rails at this step size.
     session.command("option method = gear")
-    session.command(f"tran {SETTLE_STEP_US}u {length_us}u 0 {MAX_STEP_US}u uic")
+    session.command(f"tran {SETTLE_STEP_US}u {length_us}u 0 {max_step_us}u uic")
 
 
 def read_last(session, vm_node, vsl_node):
@@ -258,18 +260,18 @@ def read_at(session, vm_node, vsl_node, time_us):
     return read_rails(text, "zebret_vm_at", "zebret_vsl_at")
 
 
-def measure_trim_point(session, vm_node, vsl_node):
+def measure_trim_point(session, vm_node, vsl_node, max_step_us=MAX_STEP_US):
     """Rails in volts at 27 C, 1.8 V and the nominal codes."""
     nominal = (CODE_NOMINAL, CODE_NOMINAL)
     set_point(session, TRIM_TEMP, TRIM_VDD, nominal, nominal)
-    settle(session, SETTLE_US)
+    settle(session, SETTLE_US, max_step_us)
     return read_last(session, vm_node, vsl_node)
 
 
-def measure_check(session, vm_node, vsl_node, temp, vdd, codes):
+def measure_check(session, vm_node, vsl_node, temp, vdd, codes, max_step_us=MAX_STEP_US):
     """Rails before trim (nominal codes) and after it (picked codes)."""
     set_point(session, temp, vdd, (CODE_NOMINAL, CODE_NOMINAL), codes)
-    settle(session, SETTLE_US + STEP_US)
+    settle(session, SETTLE_US + STEP_US, max_step_us)
     before = read_at(session, vm_node, vsl_node, SETTLE_US)
     after = read_last(session, vm_node, vsl_node)
     return before, after
@@ -314,17 +316,33 @@ def run_trim(circuit, vm_node, vsl_node, header, netlist, vdd, temp,
 
     save_nodes(session, (vm_node, vsl_node), check)
 
+    # Gear steps of 0.12 us and more can leave a cell at its metastable point
+    # (seen at ss, 125 C and 1.62 V in one sample of 40), so a measurement that
+    # leaves any cell unresolved is run again with steps of at most 20 ns, and
+    # that run's rails and count are the ones reported.
     unresolved = 0
-    vm_trim, vsl_trim = measure_trim_point(session, vm_node, vsl_node)
-    if check:
-        unresolved = max(unresolved, count_unresolved(session, check))
+    reruns = 0
+
+    def checked(measurement):
+        nonlocal unresolved, reruns
+        result = measurement(MAX_STEP_US)
+        if not check:
+            return result
+        cells = count_unresolved(session, check)
+        if cells:
+            reruns += 1
+            result = measurement(FINE_STEP_US)
+            cells = count_unresolved(session, check)
+        unresolved = max(unresolved, cells)
+        return result
+
+    vm_trim, vsl_trim = checked(
+        lambda step: measure_trim_point(session, vm_node, vsl_node, step))
     code_sl = pick_code(vsl_trim, VSL_NOMINAL)
     code_vm = pick_code(vm_trim, VM_NOMINAL)
 
-    (vm_before, vsl_before), (vm_after, vsl_after) = measure_check(
-        session, vm_node, vsl_node, temp, vdd, (code_sl, code_vm))
-    if check:
-        unresolved = max(unresolved, count_unresolved(session, check))
+    (vm_before, vsl_before), (vm_after, vsl_after) = checked(
+        lambda step: measure_check(session, vm_node, vsl_node, temp, vdd, (code_sl, code_vm), step))
 
     return TrimResult(
         vm_trim=vm_trim,
@@ -334,6 +352,7 @@ def run_trim(circuit, vm_node, vsl_node, header, netlist, vdd, temp,
         bias_error_before_mv=1000 * abs(vm_before - vsl_before - BIAS_NOMINAL),
         bias_error_mv=1000 * abs(vm_after - vsl_after - BIAS_NOMINAL),
         unresolved_cells=unresolved if check else None,
+        fine_reruns=reruns if check else None,
     )
 
 
@@ -392,6 +411,7 @@ def main(argv=None):
     print(f"bias_error_uv = {1000 * result.bias_error_mv:.0f}")
     if result.unresolved_cells is not None:
         print(f"unresolved_cells = {result.unresolved_cells}")
+        print(f"fine_reruns = {result.fine_reruns}")
     sys.stdout.flush()
     return 0
 

@@ -1,0 +1,2 @@
+* Array check stand-in that reports three unresolved cells whatever the step.
+let unresolved_cells = 3
