@@ -49,24 +49,52 @@ The ports are listed below. Digital ports are 1.8 V CMOS levels on VDD.
 
 ## 3 Results
 
-The circuits changed in every block since the first cut was signed off, so
-the first cut's figures no longer describe the macro and are withdrawn. The
-figures below are the ones that a committed record under runs/ holds for this
-design. The whole `signoff run` of signoff/zebret.toml on this design had not
-finished when these records were written (runs/ci_time.md), so every other row
-is still to be reported from its report, and the open items are listed in
-signoff/pending.
+The figures below come from the sign-off run of a clean clone of commit
+871020e (runs/signoff_zebret.md, with its timing in runs/ci_time.md). The bias
+generator, the trim ladder and both regulators are simulated from their
+extracted layout in every row, and the array, the sleep switches, the
+sequencer and the standard cells from their netlists. Each figure is the
+worst over the row's corners, samples and conditions.
 
-| Row | Limit | Figure | Where | Record |
-|---|---|---|---|---|
-| loop_headroom (schematic regulators) | 0 mV or more | 15.0 mV | ff, 1.62 V, codes 0 and 0 | runs/operating_points.txt |
-| regulators_op_array_written (schematic regulators) | 0 cells | 0 cells | every corner, 1.62 V, codes 0 and 15 | runs/operating_points.txt |
-| bias_generator, trim_ladder, footer_regulator, header_regulator: DRC, LVS, extraction and own row | zero errors, match | SIGNOFF PASS each | tt, ss, ff, sf, fs | runs/ci_time.md |
-| planted layout fault kick_via_missing | caught by LVS | caught | bias_generator | runs/ci_time.md |
-| line, snm, startup and stability at the corner crossings | as the rows | see the record | six crossings | runs/corner_crossings.md |
+| Row | Limit | Figure | Worst at |
+|---|---|---|---|
+| retention, every corner, both patterns | 0 bits | 0 bits | every corner |
+| line_regulation | 20 mV or less | 1.07 mV | sf, -40 C |
+| trim, 40 samples | 30 mV or less | 6.88 mV | sf, 125 C |
+| trim_spread_before (stretch) | none | 20.06 mV | fs, -40 C |
+| hold_snm, 40 samples | 80 mV or more | 207.5 mV | sf, -40 C |
+| hold_snm_floor, 0.67 V bias, 40 samples | 80 mV or more | 119.7 mV | sf, -40 C |
+| footer_phase_margin | 50 degrees or more | 76.7 degrees | ff, no added load |
+| header_phase_margin | 50 degrees or more | 52.0 degrees | ff, no added load |
+| bias_startup | 1 us or less | 0.021 us | ss, -40 C |
+| wake | 20 mV or less | 0.47 mV | ss |
+| sleep_current | 10 uA or less | 6.49 uA | tt |
+| sleep_current_hot (stretch) | 20 uA or less | 9.37 uA | ff |
+| retention_bias_min | 700 mV or more | 647.2 mV, not met | tt |
+| sleep_entry_bias | 700 mV or more | 643.1 mV, not met | tt |
+| wake_entry_bias | 700 mV or more | 729.9 mV | ss |
+| vm_hot_error, vsl_hot_error | 3 mV or less | 2.69 mV, 0.21 mV | ff, 125 C |
+| bias_reference | 45 to 130 mV | 57.6 mV least, 96.7 mV most | ss, -40 C (least) |
+| array_rw | 0 bits | 0 bits | tt |
+| unresolved cells in line, stability | 0 | 0 | every point |
+
+The entry dip, which the minimum-current clamps were meant to hold above
+700 mV, still reaches 647 mV at tt and 664 mV at fs with the extracted
+regulators, so retention_bias_min and sleep_entry_bias are open
+(runs/entry_bias_attempts.md). trim_array_written failed in that run in 7 of
+600 trim runs, where long time steps left cells at their metastable point.
+The trim procedure now repeats such a measurement with fine steps; this was
+checked on two of the seven runs, and the whole row was not run again before
+this record. Line regulation at trim codes 0 and 15 on both rails stays at
+1.30 mV or less at every corner and temperature (runs/line_codes.md). The
+operating-point margins (loop_headroom) come only from the schematic
+regulators (runs/operating_points.txt), because the bench reads the devices
+by name.
 
 The sequencer's tests pass on the RTL (237 checks) and on the Yosys netlist
-(226 checks) and catch each of the five planted bugs (runs/ci_time.md).
+(226 checks) and catch each of the five planted bugs. The four drawn leaves
+each end in SIGNOFF PASS in their own configuration, and the planted layout
+fault kick_via_missing is caught by LVS (runs/ci_time.md).
 
 ## 4 Use
 

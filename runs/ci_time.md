@@ -1,27 +1,48 @@
 # CI time on a clean clone
 
-`bash .ci/run` was started on a clean clone of commit 6ab16ce with an empty
-HOME and a copy of shared/ beside it, on this machine (8 cores, 24 GB), at
-16:17 UTC on 2026-12-23, with six sign-off jobs. It had not finished at
-17:34 UTC, when this record was written, so it gives no verdict for
-signoff/zebret.toml and no CPU time from a report. What it had done by then:
+`bash .ci/run` ran on a clean clone of commit 871020e with an empty HOME and a
+copy of shared/ beside it, on this machine (8 cores, 24 GB), from 21:51 to
+23:21 UTC on 2026-12-23. make test gave signoff five jobs (one for each
+4.2 GiB of memory). One other single-thread simulation (`make line-codes`)
+shared the machine for the first 26 minutes. The run took 90 minutes of wall
+time and ended in SIGNOFF FAIL on trim_array_written alone beside the pending
+rows (runs/signoff_zebret.md).
 
 | Step | Outcome |
 |---|---|
 | unit tests (pytest) | 58 passed |
 | sequencer test, RTL and Yosys netlist | 237 and 226 checks passed; all five planted bugs caught |
-| signoff run signoff/bias_generator.toml | SIGNOFF PASS, planted fault kick_via_missing caught |
-| signoff run signoff/footer_regulator.toml | SIGNOFF PASS |
-| signoff run signoff/header_regulator.toml | SIGNOFF PASS |
-| signoff run signoff/trim_ladder.toml | SIGNOFF PASS |
-| signoff run signoff/zebret.toml | retention (10 runs) and line (15 runs) done, trim at 324 of 600 runs after 70 minutes |
+| signoff/bias_generator.toml, footer_regulator.toml, header_regulator.toml, trim_ladder.toml | SIGNOFF PASS each, planted fault kick_via_missing caught |
+| signoff/zebret.toml | spec 27 of 38 items passed in 5,056 s; planted fault footer_switch_gate caught |
 
-From the single runs timed while designing (runs/ci_time_attempts.md) the
-whole run is estimated at about 580 CPU-minutes: trim about 300 (600 sessions,
-about 20 s of each in loading its mismatch draw), retention about 140,
-stability about 70 (ten operating points by transient, each redone for the
-four AC sweeps), and the rest about 70. On 8 cores that is about 130 minutes
-of wall time with six jobs, and the job count now follows memory at 3.2 GiB a
-job (seven here), about 115 minutes. This misses the budget of 150
-CPU-minutes and 30 minutes by far, and a 2-core machine could not land it.
-ci_time stays in signoff/pending.
+signoff's report gives the time of each check, not of each bench. The CPU time
+of each bench below is the sum over its runs of the time from the run's deck
+(or command line) being written to its log being closed. Each run is one
+ngspice thread, so this is its CPU time, plus what sharing the machine cost it.
+
+| Bench | Runs | CPU minutes | Longest run, minutes |
+|---|---|---|---|
+| retention | 10 | 162.7 | 17.3 |
+| trim | 600 | 163.1 | 0.5 |
+| stability | 10 | 27.0 | 3.0 |
+| sleep | 2 | 15.3 | 7.7 |
+| wake | 1 | 8.1 | 8.1 |
+| startup | 10 | 6.8 | 0.9 |
+| regulators_op | 20 | 6.4 | 0.4 |
+| snm | 800 | 5.9 | under 0.1 |
+| array_rw | 1 | 5.2 | 5.2 |
+| line | 15 | 5.2 | 0.5 |
+| all benches | 1,469 | 405.6 | |
+
+The planted fault reran startup_vsl at every corner (56 s of wall time), and
+the unit tests, the sequencer tests, the builds and the four analog
+configurations took about 4 minutes, so the whole run used about 420
+CPU-minutes.
+
+This misses the budget of 150 CPU-minutes and 30 minutes on 8 cores. On a
+2-core machine the run would take about 210 minutes, well beyond CI's 120. The
+ten retention transients (a 3,350-transistor macro over 16.3 us in steps of
+at most 2 ns) and the 600 trim sessions (about 2,000 kit devices, each
+loading its own model bins with its mismatch draw, 5 s of parsing a session)
+take four fifths of it. The attempts are in runs/ci_time_attempts.md; ci_time
+stays in signoff/pending.

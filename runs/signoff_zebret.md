@@ -1,0 +1,65 @@
+# Sign-off run of signoff/zebret.toml on a clean clone
+
+| Item | Value |
+|---|---|
+| Command | `bash .ci/run` (`make test`, which runs `signoff run -j 5 signoff/zebret.toml`) |
+| Commit | 871020e |
+| Date | 2026-12-23, 21:51 to 23:21 UTC, empty HOME, shared/ beside the clone |
+| Verdict | SIGNOFF FAIL: spec 27 of 38 items passed; lock and faults passed |
+
+Every failed item but one was on signoff/pending: the model and sequencer rows
+not built yet, retention_bias_min and sleep_entry_bias (the entry dip), and
+loop_headroom with regulators_op_array_written (the bench probes devices by
+name). The one that was not, trim_array_written, failed in 7 of 600 trim runs
+(fs and ss at 125 C), where long gear steps left cells at their metastable
+point. It was mended after this run (doc/design_notes.rst).
+
+The table below is the run's build/signoff/zebret/spec/table.md, copied
+unchanged. Its status says "on the schematic" because the array, the
+switches and the standard cells are simulated from their netlists; the bias
+generator, the trim ladder and both regulators are simulated from their
+extraction in every row.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Retention, checkerboard and inverse, typical corner | at most 0 | 0 | bits | tt pattern=0 | 0 | 0 | met on the schematic |
+| Retention, checkerboard and inverse, every corner | at most 0 | 0 | bits | tt pattern=0 | 0 | 0 | met on the schematic |
+| Cell bias change over 1.62 to 1.98 V | at most 20 | 1.0656 | mV | sf temp=-40 | 0.5265 | 1.0656 | met on the schematic |
+| Cell bias error from 0.80 V after trim | at most 30 | 6.882 | mV | sf temp=125 sample 14 | 0.007 | 6.882 | met on the schematic |
+| Cell bias error from 0.80 V before trim | no limit | 8.491 | mV | tt temp=-40 sample 1 | 0.005 | 20.06 | measured on the schematic (stretch) |
+| Hold SNM at a 0.77 V cell bias | at least 80 | 207.54 | mV | sf temp=-40 sample 18 | 207.54 | 341.86 | met on the schematic |
+| Footer loop phase margin | at least 50 | 76.725 | deg | ff iload=0 | 76.725 | 85.126 | met on the schematic |
+| Header loop phase margin | at least 50 | 51.976 | deg | ff iload=0 | 51.976 | 108.92 | met on the schematic |
+| Bias start-up time from regulator enable | at most 1 | 0.020755 | us | ss temp=-40 | 0.008652 | 0.020755 | met on the schematic |
+| Rail error 200 ns after sleep exit | at most 20 | 0.474 | mV | ss | 0.474 | 0.474 | met on the schematic |
+| Sleep current, VDD and VREF together | at most 10 | 6.4924 | uA | tt | 6.4924 | 6.4924 | met on the schematic |
+| Sleep current at fast, 125 C and 1.98 V | at most 20 | 9.3666 | uA | ff | 9.3666 | 9.3666 | met on the schematic (stretch) |
+| Model cell bias against transistors | at most 10 |  | mV |  |  |  | not measured |
+| Rejection of 100 kHz supply ripple in the cell bias | at least 30 |  | dB |  |  |  | not measured (stretch) |
+| Sequencer self-checking bench around the model | at most 0 |  | checks |  |  |  | not measured |
+| Sequencer outputs unknown after reset | at most 0 |  | outputs |  |  |  | not measured |
+| Sequencer routing violations | at most 0 |  | violations |  |  |  | not measured |
+| Sequencer worst setup slack, slow and fast, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Sequencer worst hold slack, slow and fast, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Least cell bias from switch release to wake | at least 700 | 647.25 | mV | tt pattern=0 | 647.25 | 766.73 | missed on the schematic |
+| Settled cell bias just before wake, retention bench | at least 700, at most 900 | 790.08 | mV | fs pattern=0 | 790.08 | 798 | met on the schematic |
+| Settled cell bias just before wake, sleep bench | at least 700, at most 900 | 795.48 | mV | tt | 795.48 | 795.48 | met on the schematic |
+| Settled cell bias just before wake, wake bench | at least 700, at most 900 | 794.13 | mV | ss | 794.13 | 794.13 | met on the schematic |
+| Least cell bias from switch release, sleep entry | at least 700 | 643.12 | mV | tt | 643.12 | 643.12 | missed on the schematic |
+| Least cell bias from switch release, slow corner | at least 700 | 729.93 | mV | ss | 729.93 | 729.93 | met on the schematic |
+| Cells unresolved in the line bench | at most 0 | 0 | cells | tt temp=-40 | 0 | 0 | met on the schematic |
+| Cells unresolved at the stability operating point | at most 0 | 0 | cells | tt iload=0 | 0 | 0 | met on the schematic |
+| Cells unresolved in any trim measurement | at most 0 | 141 | cells | fs temp=125 sample 14 | 0 | 141 | missed on the schematic |
+| Cells unresolved at the loop operating points | at most 0 |  | cells |  |  |  | not measured |
+| Least saturation margin of the loop devices above 4kT/q + 50 mV | at least 0 |  | mV |  |  |  | not measured |
+| Cell bias error from 0.80 V after trim, in microvolts | at most 30000 | 6882 | uV | sf temp=125 sample 14 | 7 | 6882 | met on the schematic |
+| Cell bias change over 1.62 to 1.98 V, in microvolts | at most 20000 | 1065.6 | uV | sf temp=-40 | 526.5 | 1065.6 | met on the schematic |
+| VM from its reference over the supply range, hot fast corner | at most 3000 | 2691.1 | uV | ff temp=125 | 2691.1 | 2691.1 | met on the schematic |
+| VSL from its reference over the supply range, hot fast corner | at most 3000 | 209.69 | uV | ff temp=125 | 209.69 | 209.69 | met on the schematic |
+| Drop across the bias resistor after start-up | at least 45, at most 130 | 57.595 | mV | ss temp=-40 | 57.595 | 96.651 | met on the schematic |
+| VM after start-up and switch release | at least 1060, at most 1140 | 1095.2 | mV | fs temp=125 | 1095.2 | 1097.9 | met on the schematic |
+| VSL after start-up and switch release | at least 260, at most 340 | 302.18 | mV | fs temp=-40 | 299.81 | 302.18 | met on the schematic |
+| Hold SNM at a 0.67 V cell bias | at least 80 | 119.69 | mV | sf temp=-40 vm_level=0.97 sample 18 | 119.69 | 283.2 | met on the schematic |
+| Row-keyed write and read of every row at full rails | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
+| ADDR and D level while the sleep current is measured | at least 45, at most 55 | 50.003 | % of VDD | tt | 50.003 | 50.003 | met on the schematic |
+| Rail error 200 ns after sleep exit, in microvolts | at most 20000 | 474 | uV | ss | 474 | 474 | met on the schematic |
