@@ -24,9 +24,12 @@ export TMPDIR := /tmp
 
 all: retention-typical
 
+# The rails are drawn even when a row of the run is missed, and the job then
+# exits with the run's status.
 retention-typical: build $(PYTHON)
-	$(SIGNOFF) sim $(CONFIG) retention --corner tt --at pattern=0
-	$(PYTHON) -m zebret.plot_rails build/signoff/zebret.sim.retention/spec build/retention_rails.png
+	@status=0; $(SIGNOFF) sim $(CONFIG) retention --corner tt --at pattern=0 || status=$$?; \
+	$(PYTHON) -m zebret.plot_rails build/signoff/zebret.sim.retention/spec build/retention_rails.png || exit 1; \
+	exit $$status
 
 # ------------------------------------------------------------------------------
 # Build

@@ -102,7 +102,7 @@ Two commands serve the project.
 
 | Command | What it does |
 |---|---|
-| `make` | Builds the sequencer netlist, the drawn core and the project's Python environment, and runs the retention bench at the typical corner with the checkerboard. It prints the bit errors and the least cell bias, and draws VDD, VM and VSL through one sleep into build/retention_rails.png. |
+| `make` | Builds the sequencer netlist, the drawn core and the project's Python environment, and runs the retention bench at the typical corner with the checkerboard. It prints the bit errors and the least cell bias, and draws VDD, VM and VSL through one sleep into build/retention_rails.png. It exits non-zero while a row of that run is missed, which retention_bias_min is at present (section 3). |
 | `make test` | Runs CI: the unit tests, the sequencer test on the RTL and on the synthesised netlist with its planted bugs, `signoff run` on each configuration in signoff/, and the list of open items in signoff/pending. |
 
 Recorded runs outside CI write their output under runs/, failures included:
