@@ -83,9 +83,10 @@ The entry dip, which the minimum-current clamps were meant to hold above
 regulators, so retention_bias_min and sleep_entry_bias are open
 (runs/entry_bias_attempts.md). trim_array_written failed in that run in 7 of
 600 trim runs, where long time steps left cells at their metastable point.
-The trim procedure now repeats such a measurement with fine steps; this was
-checked on two of the seven runs, and the whole row was not run again before
-this record. Line regulation at trim codes 0 and 15 on both rails stays at
+The trim procedure now repeats such a measurement with fine steps, and a
+second clean-clone run of commit 70de9c1 ended in SIGNOFF OPEN with no
+unresolved cell in any of the 600 runs and every other figure unchanged
+(runs/signoff_zebret.md). Line regulation at trim codes 0 and 15 on both rails stays at
 1.30 mV or less at every corner and temperature (runs/line_codes.md). The
 operating-point margins (loop_headroom) come only from the schematic
 regulators (runs/operating_points.txt), because the bench reads the devices

@@ -46,3 +46,9 @@ at most 2 ns) and the 600 trim sessions (about 2,000 kit devices, each
 loading its own model bins with its mismatch draw, 5 s of parsing a session)
 take four fifths of it. The attempts are in runs/ci_time_attempts.md; ci_time
 stays in signoff/pending.
+
+A second clean-clone run, of commit 70de9c1 after the trim mend, exited 0 in
+4,663 s (78 minutes) with SIGNOFF OPEN. Its benches took about 365
+CPU-minutes by the same measure (retention 148.4, trim 150.1, stability 21.9,
+sleep 14.6, wake 7.6, array_rw 5.0, regulators_op 4.9, snm 4.7, line 4.5,
+startup 3.8), with a fresh clone's `make` sharing the machine for 14 minutes.

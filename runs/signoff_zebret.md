@@ -63,3 +63,13 @@ extraction in every row.
 | Row-keyed write and read of every row at full rails | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
 | ADDR and D level while the sleep current is measured | at least 45, at most 55 | 50.003 | % of VDD | tt | 50.003 | 50.003 | met on the schematic |
 | Rail error 200 ns after sleep exit, in microvolts | at most 20000 | 474 | uV | ss | 474 | 474 | met on the schematic |
+
+## Second run, after the trim mend
+
+`bash .ci/run` ran again on a clean clone of commit 70de9c1 with an empty HOME,
+from 23:24 to 00:42 UTC on 2026-12-23/24, with five jobs. It exited 0 in
+4,663 s and ended in SIGNOFF OPEN: spec 28 of 38 items passed, and every
+failed item is on signoff/pending. Its table equals the one above in every
+row but one: cells unresolved in any trim measurement, 0 in all 600 runs, of
+which 7 (the runs that failed above) repeated a measurement with fine steps.
+The `make` of a fresh clone shared the machine for 14 minutes of this run.
