@@ -317,7 +317,7 @@ def run_trim(circuit, vm_node, vsl_node, header, netlist, vdd, temp,
     save_nodes(session, (vm_node, vsl_node), check)
 
     # Gear steps of 0.12 us and more can leave a cell at its metastable point
-    # (seen at ss, 125 C and 1.62 V in one sample of 40), so a measurement that
+    # (seen in 7 of 600 trim runs, at ss and fs and 125 C), so a measurement that
     # leaves any cell unresolved is run again with steps of at most 20 ns, and
     # that run's rails and count are the ones reported.
     unresolved = 0
