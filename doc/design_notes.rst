@@ -222,6 +222,19 @@ Cells left at their metastable point by long gear steps.
    at most 20 ns, and that run's rails and count are reported, with the
    number of such runs (fine_reruns).
 
+Entry dip still below 700 mV with the extracted regulators.
+   With the drawn regulators the minimum-current clamps no longer hold the
+   bias after switch release: in the clean-clone runs VM fell from VDD at
+   about 0.4 V/us and undershot its target, so the bias bottomed at 647 mV at
+   tt and 664 mV at fs (733 to 767 mV at ss, ff and sf). The cause of the
+   spread between corners has not been found, and there is no fix yet.
+   retention_bias_min and sleep_entry_bias are open in signoff/pending.
+
+Main job stopped before its plot.
+   On a fresh clone the main job's run missed retention_bias_min, signoff
+   sim exited 1, and make stopped before drawing the rails. The job now
+   draws the rails first and then exits with the run's status.
+
 Cells flipped by a loose charge tolerance.
    A chgtol of 1e-13 took a quarter fewer time points in the trim transients,
    but at ss, 125 C and 1.62 V one step of 75 ns jumped 64 cells to their other
