@@ -93,11 +93,11 @@ pending:
 # memory of a run beside CI's.
 RUN_JOBS ?= 2
 
-# Saturation margins read from the schematic regulators, whose devices the
-# extraction renumbers
+# Saturation margins of the loop devices on the extracted regulators, read
+# through replica probes because the extraction renumbers the devices
 operating-points: build
 	scripts/record_run.sh runs/operating_points.txt \
-	  "$(SIGNOFF) sim -j $(RUN_JOBS) --schematic $(CONFIG) regulators_op --at vdd=1.62 --at trim_sl=0,15 --at trim_vm=0,15"
+	  "$(SIGNOFF) sim -j $(RUN_JOBS) $(CONFIG) regulators_op --at vdd=1.62 --at trim_sl=0,15 --at trim_vm=0,15"
 
 trim-extremes: build
 	scripts/record_run.sh runs/trim_extremes.txt \

@@ -249,3 +249,19 @@ Drawing the core.
    the vias. Each was mended in its script: wires start at pad centres, unused
    gate pads are enlarged, pins paint their layer under the label, the
    inverters share one n-well strip, and pads are drawn at every via.
+
+Headroom bench stopped on the extracted regulators.
+   regulators_op read vds and vdsat of each loop device by name
+   (@m.xreg.xheader.xt1...), and Magic's extraction renumbers the devices (X0,
+   X1, ...), so the run stopped, and loop_headroom and
+   regulators_op_array_written were judged on the schematic regulators only.
+   The nets keep their schematic names, so the bench now places a replica of
+   each device, a kit device of the same type and size whose four terminals
+   follow the real device's nets through ideal voltage-controlled sources; it
+   draws nothing from the loop. vds is read from the real nets and vdsat from
+   the replica, which keeps its name. On the schematic the replica's vdsat
+   equals the device's own, and the margins agree with the direct reads within
+   0.05 mV at tt and ff (1.62 V, codes 0). On the extracted regulators the
+   least margin is 15.0 mV above the floor, at ff, 1.62 V and codes 0 (the
+   footer pass), and no point leaves a cell unresolved
+   (runs/operating_points.txt).

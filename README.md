@@ -88,9 +88,10 @@ second clean-clone run of commit 70de9c1 ended in SIGNOFF OPEN with no
 unresolved cell in any of the 600 runs and every other figure unchanged
 (runs/signoff_zebret.md). Line regulation at trim codes 0 and 15 on both rails stays at
 1.30 mV or less at every corner and temperature (runs/line_codes.md). The
-operating-point margins (loop_headroom) come only from the schematic
-regulators (runs/operating_points.txt), because the bench reads the devices
-by name.
+operating-point margins (loop_headroom) are read on the extracted regulators
+through replica probes, because the extraction renumbers the devices. The
+least is 15.0 mV above its floor, at ff, 1.62 V and codes 0
+(runs/operating_points.txt).
 
 The sequencer's tests pass on the RTL (237 checks) and on the Yosys netlist
 (226 checks) and catch each of the five planted bugs. The four drawn leaves
