@@ -4,8 +4,8 @@
 # Coordinates are in um. Devices sit in one row centred on y = 0, each in its
 # own guard ring, with neighbours of a group sharing their ring bars. Gates
 # fall and diffusions and ties rise on metal2 to a channel of horizontal metal3
-# tracks, one track a net. Nets in both channels are joined on metal4 at the
-# right.
+# tracks, one track a net. Nets in both channels are joined on metal4 just
+# past their last terminal.
 
 set include [file normalize [file join [file dirname [info script]] include]]
 set cell footer_regulator
@@ -98,7 +98,6 @@ group $p 0.42 0.15 VDD {
 
 # pin resistor, four stripes in series
 resistor xrp1 24.875 4 {vsl vsl_pin} VSS
-set right $cursor
 
 # ------------------------------------------------------------------------------
 # Channels

@@ -4,8 +4,8 @@
 # Coordinates are in um. Devices sit in one row centred on y = 0, each in its
 # own guard ring, with neighbours of a group sharing their ring bars. Gates
 # fall and diffusions and ties rise on metal2 to a channel of horizontal metal3
-# tracks, one track a net. Nets in both channels are joined on metal4 at the
-# right.
+# tracks, one track a net. Nets in both channels are joined on metal4 just
+# past their last terminal.
 
 set include [file normalize [file join [file dirname [info script]] include]]
 set cell header_regulator
@@ -36,11 +36,15 @@ set cursor 20.0
 # nulling resistor next to the pass gate, four stripes in series
 resistor xrz1 17.85 4 {cz gp} VSS
 
-# pass fingers flanked by the clamp copy and the replica
-set fingers [list [list xk1 1 {VDD knode} gp]]
+# pass fingers, then the clamp copy and the replica
+# The clamp copy sits at the right end, next to the rest of the clamp, because
+# its drain node is charged by 62 nA and a long track alongside gp slowed the
+# clamp too much to catch the gate after switch release.
+set fingers {}
 for {set finger 1} {$finger <= 8} {incr finger} {
     lappend fingers [list xp$finger 1 {VDD vm} gp]
 }
+lappend fingers [list xk1 1 {VDD knode} gp]
 lappend fingers [list xr3 1 {VDD rep} rep]
 group $p 4.5 0.25 VDD $fingers
 
@@ -51,12 +55,13 @@ group $p 0.42 0.15 VDD {
     {xl4 1 {VDD pre_b} sw_on}
     {xl7 1 {VDD pre} pre_b}
     {xc1 1 {VDD gp} reg_en}
-    {xk4 1 {VDD knode} reg_en}
     {xr5 1 {gp rep} pre_b}
+    {xk4 1 {VDD knode} reg_en}
 }
 
-# clamp pull-down in its own well, tied to its source
+# clamp pull-down in its own well, tied to its source, and the clamp sink
 group $p 1 0.35 gp {{xk3 1 {gp VSS} knode}}
+group $n 1 4 VSS {{xk2 1 {VSS knode} vbn}}
 
 # OTA mirror, dummies at the ends
 group $pl 8 4 VDD {
@@ -78,8 +83,7 @@ group $n 8 1 VSS {
     {di2 1 {VSS VSS} VSS}
 }
 
-# clamp sink, tail units and replica source
-group $n 1 8 VSS {{xk2 1 {VSS knode} vbn}}
+# tail units and replica source
 group $n 2 2 VSS {
     {xt1 1 {VSS tsw} vbn}
     {xt2 1 {VSS tsw} vbn}
@@ -103,7 +107,6 @@ group $n 0.42 0.15 VSS {
 
 # pin resistor, four stripes in series
 resistor xrp1 24.875 4 {vm vm_pin} VSS
-set right $cursor
 
 # ------------------------------------------------------------------------------
 # Channels

@@ -2,7 +2,7 @@
 # channels.tcl    Track channels, ports and output of a regulator row
 # ------------------------------------------------------------------------------
 
-# The leaf sets cell, ports, terminals and right before sourcing this file.
+# The leaf sets cell, ports and terminals before sourcing this file.
 
 set pitch 0.8
 set base(up)   9.0
@@ -35,18 +35,27 @@ foreach side {up down} {
 }
 
 # joins between the channels
-set link [expr {$right + 1.0}]
-foreach net [lsort $nets(up)] {
+# Each join is a metal4 riser just right of the net's last terminal, so that
+# no track runs on to the edge of the cell beside its neighbours. Risers keep
+# 1.2 um apart and stay clear of the capacitor's metal4 on the left.
+set joins {}
+foreach net $nets(up) {
     if {$net in $nets(down)} {
-        lappend span(up,$net) $link
-        lappend span(down,$net) $link
-        set upper $track(up,$net)
-        set lower $track(down,$net)
-        vwire m4 $link [expr {$lower - 0.2}] [expr {$upper + 0.2}] 0.4
-        square via3 $link $upper 0.32
-        square via3 $link $lower 0.32
-        set link [expr {$link + 1.2}]
+        set last [lindex [lsort -real [concat $span(up,$net) $span(down,$net)]] end]
+        lappend joins [list $net [expr {max($last + 0.6, 20.5)}]]
     }
+}
+set link 0.0
+foreach join [lsort -real -index 1 $joins] {
+    lassign $join net wanted
+    set link [expr {max($wanted, $link + 1.2)}]
+    lappend span(up,$net) $link
+    lappend span(down,$net) $link
+    set upper $track(up,$net)
+    set lower $track(down,$net)
+    vwire m4 $link [expr {$lower - 0.2}] [expr {$upper + 0.2}] 0.4
+    square via3 $link $upper 0.32
+    square via3 $link $lower 0.32
 }
 
 foreach side {up down} {

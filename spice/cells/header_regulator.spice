@@ -62,14 +62,14 @@ xc1  gp reg_en VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 p
 * After switch release VM falls from VDD on the bleed, and the saturated OTA
 * would park the gate at VDD, then slew it about 0.8 V through Cc once VM
 * arrives, undershooting VM by 0.15 V at ss and -40 C. The clamp holds the pass
-* at about 0.25 uA instead, near its operating gate voltage. In regulation the
+* at about 0.5 uA instead, near its operating gate voltage. In regulation the
 * bleed keeps the pass above 2 uA and the clamp is idle.
 * The sink is one long device, because a stack of units stalled the ff
 * transient at switch release (timestep too small under KLU). The pull-down is
 * a standard-Vt pfet in its own well, because an lvt device leaks enough at ff
 * and 125 C to lift VM by 17 mV.
 xk1  knode gp     VDD  VDD  sky130_fd_pr__pfet_01v8     w=4.5  l=0.25 ad=1.305 as=1.305 pd=9.58 ps=9.58  $ copy of one pass finger
-xk2  knode vbn    VSS  VSS  sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.29  as=0.29  pd=2.58 ps=2.58  $ 1/8 unit, 31 nA
+xk2  knode vbn    VSS  VSS  sky130_fd_pr__nfet_01v8     w=1    l=4    ad=0.29  as=0.29  pd=2.58 ps=2.58  $ 1/4 unit, 62 nA, slews knode fast enough
 xk3  VSS   knode  gp   gp   sky130_fd_pr__pfet_01v8     w=1    l=0.35 ad=0.29  as=0.29  pd=2.58 ps=2.58  $ sinks the tail, no body effect
 xk4  knode reg_en VDD  VDD  sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ switch, clamp off when disabled
 
