@@ -20,10 +20,11 @@ vjoin_h sense_vm  vm  0
 * Analysis
 * ------------------------------------------------------------------------------
 * Gear integration, because the trapezoidal rule rings from step to step on the
-* rails at this step size.
+* rails at this step size. Steps are held to 0.1 us, because with 0.5 us steps
+* gear left 128 cells at their metastable point at ss, 125 C and 1.62 V.
 .control
 option method=gear
-tran 0.1u 60u 0 0.5u uic
+tran 0.1u 60u 0 0.1u uic
 let bias = v(vm) - v(vsl)
 meas tran bias_max max bias from=15u to=60u
 meas tran bias_min min bias from=15u to=60u

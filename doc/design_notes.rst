@@ -222,13 +222,31 @@ Cells left at their metastable point by long gear steps.
    at most 20 ns, and that run's rails and count are reported, with the
    number of such runs (fine_reruns).
 
-Entry dip still below 700 mV with the extracted regulators.
-   With the drawn regulators the minimum-current clamps no longer hold the
-   bias after switch release: in the clean-clone runs VM fell from VDD at
-   about 0.4 V/us and undershot its target, so the bias bottomed at 647 mV at
-   tt and 664 mV at fs (733 to 767 mV at ss, ff and sf). The cause of the
-   spread between corners has not been found, and there is no fix yet.
-   retention_bias_min and sleep_entry_bias are open in signoff/pending.
+Entry dip with the extracted regulators.
+   With the drawn regulators the bias after switch release bottomed at 647 mV
+   at tt and 664 mV at fs (733 to 767 mV at ss, ff and sf), against 767 mV at
+   tt on the schematic. Waveforms of the sleep bench at tt showed the header
+   clamp acting about 1.5 us late: the OTA parked the pass gate within 20 mV of
+   VDD, and the clamp node, which must fall about 0.9 V before the clamp's
+   pull-down turns on, had only 31 nA to discharge it. The extraction put 59 fF
+   on that node, 25 fF of it to gp and 15 fF to nd, because every net with
+   terminals in both channels had its metal3 tracks carried to a metal4 join at
+   the right edge of the cell, beside its neighbours for over 100 um. VM then
+   fell through its target with the pass off and undershot to 0.95 V. The
+   channel joins now stand just past each net's last terminal, the clamp copy
+   sits beside the rest of the clamp, and the clamp sink is 1/4 unit (62 nA,
+   so the pass is held at about 0.5 uA, still a quarter of the bleed). The
+   clamp node carries 15.5 fF. The least bias is 775.6 mV at tt in the sleep
+   bench and 765.3 mV or more at every corner in the retention bench
+   (runs/entry_bias_attempts.md, attempt 4).
+
+Cells left unresolved by the line bench at a crossing.
+   At ss, 125 C and 1.62 V with nominal passives (a corner crossing), the line
+   bench's gear steps of up to 0.5 us left 128 cells at their metastable point,
+   which also moved VM's error from 1.18 mV to 1.57 mV through the changed
+   array leakage. The same deck with steps of at most 0.1 us leaves none, for
+   half as much CPU time again (26 s against 17.5 s a run). The line bench now
+   holds its steps to 0.1 us.
 
 Main job stopped before its plot.
    On a fresh clone the main job's run missed retention_bias_min, signoff

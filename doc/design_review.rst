@@ -235,9 +235,10 @@ with the run that made them.
      - minimum-current clamp on each pass gate
      - retention_bias_min, wake_entry_bias and sleep_entry_bias rows; row
        hold_snm_floor at a 0.67 V bias, 40 samples, every corner at -40 and
-       125 C; with the extracted regulators the dip still reaches 647 mV at
-       tt and 664 mV at fs, so retention_bias_min and sleep_entry_bias are
-       open in signoff/pending (runs/entry_bias_attempts.md)
+       125 C; with the extracted regulators the clamp node's wiring slowed
+       the header clamp, mended by short channel joins and a 62 nA sink, after
+       which the least bias is 765.3 mV (ss) in the retention bench
+       (runs/entry_bias_attempts.md, attempt 4)
    * - FC-9
      - Footer OTA output device out of saturation at ff, 125 C and 1.62 V
      - medium
