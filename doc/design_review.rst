@@ -40,9 +40,10 @@ change and was run; *planned* names where it will be added.
      - high
      - pfet_01v8_lvt header mirror and footer input pair, header pass device
        at L = 0.15 um, 4kT/q + 50 mV above saturation for every stack
-     - ``make operating-points`` at ss and sf, 1.62 V, codes 0 and 15,
-       recorded in runs/operating_points.txt (covered, every stack above its
-       floor); line bench at every corner in CI
+     - ``make operating-points`` at every corner, 1.62 V, codes 0 and 15, on
+       the extracted regulators, recorded in runs/operating_points.txt (every
+       stack above its floor), and row loop_headroom in CI; line bench at
+       every corner in CI
    * - DR-3
      - Header loop slews slower than the 1 us supply edges and the bias sags
        to 0.6 V
@@ -245,7 +246,8 @@ with the run that made them.
      - footer pass widened to sixteen 4/0.15 um fingers, and the rail benches
        no longer carry crowbar current
      - row loop_headroom on regulators_op at every corner, 1.62 V, codes 0
-       and 15 (covered)
+       and 15, on the extracted regulators through replica probes (least
+       15.0 mV above the floor, at ff, runs/operating_points.txt)
    * - FC-10
      - Address and data latches follow floating pins in sleep
      - medium
