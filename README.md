@@ -50,53 +50,54 @@ The ports are listed below. Digital ports are 1.8 V CMOS levels on VDD.
 ## 3 Results
 
 The figures below come from the sign-off run of a clean clone of commit
-871020e (runs/signoff_zebret.md, with its timing in runs/ci_time.md). The bias
-generator, the trim ladder and both regulators are simulated from their
-extracted layout in every row, and the array, the sleep switches, the
-sequencer and the standard cells from their netlists. Each figure is the
-worst over the row's corners, samples and conditions.
+b3ca603 (runs/signoff_zebret.md, third run, with its timing in
+runs/ci_time.md). The bias generator, the trim ladder and both regulators are
+simulated from their extracted layout in every row, and the array, the sleep
+switches, the sequencer and the standard cells from their netlists. Each
+figure is the worst over the row's corners, samples and conditions.
 
 | Row | Limit | Figure | Worst at |
 |---|---|---|---|
 | retention, every corner, both patterns | 0 bits | 0 bits | every corner |
-| line_regulation | 20 mV or less | 1.07 mV | sf, -40 C |
-| trim, 40 samples | 30 mV or less | 6.88 mV | sf, 125 C |
-| trim_spread_before (stretch) | none | 20.06 mV | fs, -40 C |
+| line_regulation | 20 mV or less | 1.09 mV | sf, -40 C |
+| trim, 40 samples | 30 mV or less | 6.47 mV | ss, 125 C |
+| trim_spread_before (stretch) | none | 20.19 mV | tt, -40 C |
 | hold_snm, 40 samples | 80 mV or more | 207.5 mV | sf, -40 C |
 | hold_snm_floor, 0.67 V bias, 40 samples | 80 mV or more | 119.7 mV | sf, -40 C |
-| footer_phase_margin | 50 degrees or more | 76.7 degrees | ff, no added load |
-| header_phase_margin | 50 degrees or more | 52.0 degrees | ff, no added load |
+| footer_phase_margin | 50 degrees or more | 77.3 degrees | ff, no added load |
+| header_phase_margin | 50 degrees or more | 53.1 degrees | ff, no added load |
 | bias_startup | 1 us or less | 0.021 us | ss, -40 C |
-| wake | 20 mV or less | 0.47 mV | ss |
-| sleep_current | 10 uA or less | 6.49 uA | tt |
-| sleep_current_hot (stretch) | 20 uA or less | 9.37 uA | ff |
-| retention_bias_min | 700 mV or more | 647.2 mV, not met | tt |
-| sleep_entry_bias | 700 mV or more | 643.1 mV, not met | tt |
-| wake_entry_bias | 700 mV or more | 729.9 mV | ss |
+| wake | 20 mV or less | 0.48 mV | ss |
+| sleep_current | 10 uA or less | 6.46 uA | tt |
+| sleep_current_hot (stretch) | 20 uA or less | 9.36 uA | ff |
+| retention_bias_min | 700 mV or more | 765.3 mV | ss |
+| sleep_entry_bias | 700 mV or more | 775.6 mV | tt |
+| wake_entry_bias | 700 mV or more | 723.6 mV | ss |
+| loop_headroom | 0 mV or more above 4kT/q + 50 mV | 15.0 mV | ff, 1.62 V, codes 0 |
 | vm_hot_error, vsl_hot_error | 3 mV or less | 2.69 mV, 0.21 mV | ff, 125 C |
 | bias_reference | 45 to 130 mV | 57.6 mV least, 96.7 mV most | ss, -40 C (least) |
 | array_rw | 0 bits | 0 bits | tt |
-| unresolved cells in line, stability | 0 | 0 | every point |
+| unresolved cells in line, stability, trim and the operating points | 0 | 0 | every point |
 
-The entry dip, which the minimum-current clamps were meant to hold above
-700 mV, still reaches 647 mV at tt and 664 mV at fs with the extracted
-regulators, so retention_bias_min and sleep_entry_bias are open
-(runs/entry_bias_attempts.md). trim_array_written failed in that run in 7 of
-600 trim runs, where long time steps left cells at their metastable point.
-The trim procedure now repeats such a measurement with fine steps, and a
-second clean-clone run of commit 70de9c1 ended in SIGNOFF OPEN with no
-unresolved cell in any of the 600 runs and every other figure unchanged
-(runs/signoff_zebret.md). Line regulation at trim codes 0 and 15 on both rails stays at
-1.30 mV or less at every corner and temperature (runs/line_codes.md). The
-operating-point margins (loop_headroom) are read on the extracted regulators
-through replica probes, because the extraction renumbers the devices. The
-least is 15.0 mV above its floor, at ff, 1.62 V and codes 0
-(runs/operating_points.txt).
+The cell bias after switch release, which the minimum-current clamps hold,
+was mended on the drawn regulators by keeping the header clamp's node short
+(runs/entry_bias_attempts.md, attempt 4). The operating-point margins
+(loop_headroom) are read on the extracted regulators through replica probes,
+because the extraction renumbers the devices (runs/operating_points.txt). Line
+regulation at trim codes 0 and 15 on both rails stays at 1.30 mV or less at
+every corner and temperature (runs/line_codes.md, run before the clamp and
+layout changes of commit 0da314d).
+
+The corner crossings run outside CI (runs/corner_crossings.md) met every row
+of startup, line and snm except vm_hot_error at fs, 125 C and 1.98 V, where VM
+stands 4.08 mV below its tap (runs/vm_hot_error_crossing.md). Their stability
+operating points did not converge at two crossings. Both are open in
+signoff/pending.
 
 The sequencer's tests pass on the RTL (237 checks) and on the Yosys netlist
 (226 checks) and catch each of the five planted bugs. The four drawn leaves
 each end in SIGNOFF PASS in their own configuration, and the planted layout
-fault kick_via_missing is caught by LVS (runs/ci_time.md).
+fault kick_via_missing is caught by LVS (runs/signoff_zebret.md).
 
 ## 4 Use
 
@@ -104,7 +105,7 @@ Two commands serve the project.
 
 | Command | What it does |
 |---|---|
-| `make` | Builds the sequencer netlist, the drawn core and the project's Python environment, and runs the retention bench at the typical corner with the checkerboard. It prints the bit errors and the least cell bias, and draws VDD, VM and VSL through one sleep into build/retention_rails.png. It exits non-zero while a row of that run is missed, which retention_bias_min is at present (section 3). |
+| `make` | Builds the sequencer netlist, the drawn core and the project's Python environment, and runs the retention bench at the typical corner with the checkerboard. It prints the bit errors and the least cell bias, and draws VDD, VM and VSL through one sleep into build/retention_rails.png. It exits non-zero when a row of that run is missed. |
 | `make test` | Runs CI: the unit tests, the sequencer test on the RTL and on the synthesised netlist with its planted bugs, `signoff run` on each configuration in signoff/, and the list of open items in signoff/pending. |
 
 Recorded runs outside CI write their output under runs/, failures included:

@@ -52,3 +52,32 @@ A second clean-clone run, of commit 70de9c1 after the trim mend, exited 0 in
 CPU-minutes by the same measure (retention 148.4, trim 150.1, stability 21.9,
 sleep 14.6, wake 7.6, array_rw 5.0, regulators_op 4.9, snm 4.7, line 4.5,
 startup 3.8), with a fresh clone's `make` sharing the machine for 14 minutes.
+
+## Third run
+
+A third clean-clone run, of commit b3ca603 (after the entry-dip mend, the
+channel joins of the regulator layouts and the line bench's 0.1 us steps),
+exited 0 in 5,402 s (90 minutes) with SIGNOFF OPEN (runs/signoff_zebret.md).
+`make operating-points` with one job and `make corner-crossings` with three
+jobs shared the machine for its second half, so eight or nine simulations ran
+at once on eight cores. By the same measure its benches took the times below.
+
+| Bench | Runs | CPU minutes | Longest run, minutes |
+|---|---|---|---|
+| retention | 10 | 171.4 | 18.0 |
+| trim | 600 | 169.5 | 0.6 |
+| stability | 10 | 24.1 | 2.7 |
+| sleep | 2 | 16.4 | 8.3 |
+| wake | 1 | 8.4 | 8.4 |
+| line | 15 | 7.4 | 0.6 |
+| array_rw | 1 | 6.4 | 6.4 |
+| regulators_op | 20 | 6.3 | 0.4 |
+| snm | 800 | 5.5 | under 0.1 |
+| startup | 10 | 4.5 | 0.5 |
+| all benches | 1,469 | 419.8 | |
+
+The line bench grew from 4.5 to 7.4 minutes with its shorter steps, and the
+other benches ran 5 to 15% longer than in the second run for the shared
+machine. The whole run, at about 425 CPU-minutes, would take about 215
+minutes on a 2-core machine, against 150 CPU-minutes and 120 minutes of CI.
+ci_time stays in signoff/pending.

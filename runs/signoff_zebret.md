@@ -73,3 +73,65 @@ failed item is on signoff/pending. Its table equals the one above in every
 row but one: cells unresolved in any trim measurement, 0 in all 600 runs, of
 which 7 (the runs that failed above) repeated a measurement with fine steps.
 The `make` of a fresh clone shared the machine for 14 minutes of this run.
+
+## Third run, after the entry dip and the channel joins
+
+`bash .ci/run` ran on a clean clone of commit b3ca603 with an empty HOME and
+a copy of shared/ beside it, from 03:52 to 05:22 UTC on 2026-12-24, with five
+jobs. It exited 0 in 5,402 s and ended in SIGNOFF OPEN: spec 32 of 38 items
+passed, lock and faults passed (the planted fault footer_switch_gate caught),
+and the six failed items (model_agreement and the five sequencer rows) are on
+signoff/pending. The four drawn leaves each ended in SIGNOFF PASS, with the
+planted layout fault kick_via_missing caught, the unit tests gave 60 passed,
+and the sequencer test 237 checks on the RTL and 226 on the netlist with all
+five planted bugs caught. `make operating-points` (one job) and `make
+corner-crossings` (three jobs) shared the machine for the second half of the
+run. Commits after b3ca603 change only doc/design_review.rst, the run
+recorder scripts/record_run.sh and records under runs/.
+
+The table below is the run's build/signoff/zebret/spec/table.md, copied
+unchanged.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Retention, checkerboard and inverse, typical corner | at most 0 | 0 | bits | tt pattern=0 | 0 | 0 | met on the schematic |
+| Retention, checkerboard and inverse, every corner | at most 0 | 0 | bits | tt pattern=0 | 0 | 0 | met on the schematic |
+| Cell bias change over 1.62 to 1.98 V | at most 20 | 1.0868 | mV | sf temp=-40 | 0.5471 | 1.0868 | met on the schematic |
+| Cell bias error from 0.80 V after trim | at most 30 | 6.466 | mV | ss temp=125 sample 13 | 0.002 | 6.466 | met on the schematic |
+| Cell bias error from 0.80 V before trim | no limit | 10.653 | mV | tt temp=-40 sample 1 | 0.002 | 20.185 | measured on the schematic (stretch) |
+| Hold SNM at a 0.77 V cell bias | at least 80 | 207.54 | mV | sf temp=-40 sample 18 | 207.54 | 341.86 | met on the schematic |
+| Footer loop phase margin | at least 50 | 77.262 | deg | ff iload=0 | 77.262 | 85.867 | met on the schematic |
+| Header loop phase margin | at least 50 | 53.074 | deg | ff iload=0 | 53.074 | 109.76 | met on the schematic |
+| Bias start-up time from regulator enable | at most 1 | 0.020607 | us | ss temp=-40 | 0.008604 | 0.020607 | met on the schematic |
+| Rail error 200 ns after sleep exit | at most 20 | 0.475 | mV | ss | 0.475 | 0.475 | met on the schematic |
+| Sleep current, VDD and VREF together | at most 10 | 6.4635 | uA | tt | 6.4635 | 6.4635 | met on the schematic |
+| Sleep current at fast, 125 C and 1.98 V | at most 20 | 9.3627 | uA | ff | 9.3627 | 9.3627 | met on the schematic (stretch) |
+| Model cell bias against transistors | at most 10 |  | mV |  |  |  | not measured |
+| Rejection of 100 kHz supply ripple in the cell bias | at least 30 |  | dB |  |  |  | not measured (stretch) |
+| Sequencer self-checking bench around the model | at most 0 |  | checks |  |  |  | not measured |
+| Sequencer outputs unknown after reset | at most 0 |  | outputs |  |  |  | not measured |
+| Sequencer routing violations | at most 0 |  | violations |  |  |  | not measured |
+| Sequencer worst setup slack, slow and fast, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Sequencer worst hold slack, slow and fast, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Least cell bias from switch release to wake | at least 700 | 765.27 | mV | ss pattern=0 | 765.27 | 777.1 | met on the schematic |
+| Settled cell bias just before wake, retention bench | at least 700, at most 900 | 790.53 | mV | fs pattern=0 | 790.53 | 798.01 | met on the schematic |
+| Settled cell bias just before wake, sleep bench | at least 700, at most 900 | 795.46 | mV | tt | 795.46 | 795.46 | met on the schematic |
+| Settled cell bias just before wake, wake bench | at least 700, at most 900 | 794.14 | mV | ss | 794.14 | 794.14 | met on the schematic |
+| Least cell bias from switch release, sleep entry | at least 700 | 775.57 | mV | tt | 775.57 | 775.57 | met on the schematic |
+| Least cell bias from switch release, slow corner | at least 700 | 723.63 | mV | ss | 723.63 | 723.63 | met on the schematic |
+| Cells unresolved in the line bench | at most 0 | 0 | cells | tt temp=-40 | 0 | 0 | met on the schematic |
+| Cells unresolved at the stability operating point | at most 0 | 0 | cells | tt iload=0 | 0 | 0 | met on the schematic |
+| Cells unresolved in any trim measurement | at most 0 | 0 | cells | tt temp=-40 sample 1 | 0 | 0 | met on the schematic |
+| Cells unresolved at the loop operating points | at most 0 | 0 | cells | tt trim_sl=0 trim_vm=0 vdd=1.62 | 0 | 0 | met on the schematic |
+| Least saturation margin of the loop devices above 4kT/q + 50 mV | at least 0 | 15.043 | mV | ff trim_sl=0 trim_vm=0 vdd=1.62 | 15.043 | 139.62 | met on the schematic |
+| Cell bias error from 0.80 V after trim, in microvolts | at most 30000 | 6466 | uV | ss temp=125 sample 13 | 2 | 6466 | met on the schematic |
+| Cell bias change over 1.62 to 1.98 V, in microvolts | at most 20000 | 1086.8 | uV | sf temp=-40 | 547.1 | 1086.8 | met on the schematic |
+| VM from its reference over the supply range, hot fast corner | at most 3000 | 2691.4 | uV | ff temp=125 | 2691.4 | 2691.4 | met on the schematic |
+| VSL from its reference over the supply range, hot fast corner | at most 3000 | 213.54 | uV | ff temp=125 | 213.54 | 213.54 | met on the schematic |
+| Drop across the bias resistor after start-up | at least 45, at most 130 | 57.595 | mV | ss temp=-40 | 57.595 | 96.651 | met on the schematic |
+| VM after start-up and switch release | at least 1060, at most 1140 | 1095.2 | mV | fs temp=125 | 1095.2 | 1097.9 | met on the schematic |
+| VSL after start-up and switch release | at least 260, at most 340 | 302.18 | mV | fs temp=-40 | 299.81 | 302.18 | met on the schematic |
+| Hold SNM at a 0.67 V cell bias | at least 80 | 119.69 | mV | sf temp=-40 vm_level=0.97 sample 18 | 119.69 | 283.2 | met on the schematic |
+| Row-keyed write and read of every row at full rails | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
+| ADDR and D level while the sleep current is measured | at least 45, at most 55 | 50.018 | % of VDD | tt | 50.018 | 50.018 | met on the schematic |
+| Rail error 200 ns after sleep exit, in microvolts | at most 20000 | 475 | uV | ss | 475 | 475 | met on the schematic |
