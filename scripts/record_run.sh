@@ -9,10 +9,10 @@ record=$1
 shift
 mkdir -p "$(dirname "$record")"
 
-# The tree is read before the record is rewritten, and the record itself does
-# not count as a change.
+# The tree is read before the record is rewritten, and records under runs/,
+# this one or another being written, do not count as a change.
 commit=$(git rev-parse --short HEAD 2>/dev/null || echo none)
-git diff --quiet HEAD -- . ":(exclude)$record" 2>/dev/null || commit="$commit with uncommitted changes"
+git diff --quiet HEAD -- . ":(exclude)$record" ":(exclude)runs" 2>/dev/null || commit="$commit with uncommitted changes"
 {
   echo "# $(basename "$record") written by scripts/record_run.sh on $(date -u +%Y-%m-%d)"
   echo "# commit: $commit"
