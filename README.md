@@ -84,9 +84,9 @@ was mended on the drawn regulators by keeping the header clamp's node short
 (runs/entry_bias_attempts.md, attempt 4). The operating-point margins
 (loop_headroom) are read on the extracted regulators through replica probes,
 because the extraction renumbers the devices (runs/operating_points.txt). Line
-regulation at trim codes 0 and 15 on both rails stays at 1.30 mV or less at
-every corner and temperature (runs/line_codes.md, run before the clamp and
-layout changes of commit 0da314d).
+regulation at trim codes 0 and 15 on both rails stays at 1.32 mV or less at
+every corner and temperature, and VM within 2.78 mV of its tap at ff and
+125 C (runs/line_codes.md).
 
 The corner crossings run outside CI (runs/corner_crossings.md) met every row
 of startup, line and snm except vm_hot_error at fs, 125 C and 1.98 V, where VM
