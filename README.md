@@ -89,10 +89,11 @@ every corner and temperature, and VM within 2.78 mV of its tap at ff and
 125 C (runs/line_codes.md).
 
 The corner crossings run outside CI (runs/corner_crossings.md) met every row
-of startup, line and snm except vm_hot_error at fs, 125 C and 1.98 V, where VM
-stands 4.08 mV below its tap (runs/vm_hot_error_crossing.md). Their stability
-operating points did not converge at two crossings. Both are open in
-signoff/pending.
+of startup, line, snm and array_rw except vm_hot_error at fs, 125 C and
+1.98 V, where VM stands 4.08 mV below its tap (runs/vm_hot_error_crossing.md).
+The stability bench measured both phase margins at four crossings (header
+56.8 degrees or more), and its operating point failed at the other two. Both
+are open in signoff/pending.
 
 The sequencer's tests pass on the RTL (237 checks) and on the Yosys netlist
 (226 checks) and catch each of the five planted bugs. The four drawn leaves
