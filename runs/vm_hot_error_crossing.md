@@ -32,9 +32,13 @@ tap. The error is an offset, not a lack of gain.
 | Attempt | Change | Figure | Run |
 |---|---|---|---|
 | 1 | input pair lengths doubled (8/1 to 8/2 um a finger) in a scratch copy of the extracted header, to raise the OTA's gain | 4.19 mV, no better | the same deck with the changed netlist, ngspice under signoff's start-up file, 2026-12-24 |
+| 2 | disable clamp xc1 lengthened from 0.15 to 0.5 um, same method | 3.48 mV | as attempt 1 |
+| 3 | mirror lengthened from 4 to 8 um (all four halves), same method | 2.24 mV | as attempt 1 |
+| 4 | attempts 2 and 3 together | 1.65 mV; the header phase margin at the ff_hot_low crossing (ff, 1.62 V, 125 C, no added load) falls from 57.7 to 52.6 degrees and its unity-gain frequency from 2.07 to 1.68 MHz | as attempt 1, and the crossing's stability deck with the same netlist change |
 
-A mend would lengthen the mirror to cut its drain-voltage dependence and
-lengthen the disable clamp to cut its leakage, but the longer mirror lowers
-the pole at nd, and the header's phase margin is 52.0 degrees at ff against
-50. It is not done yet, and the case stands under corner_crossings in
-signoff/pending.
+Attempts 2 to 4 change only the extracted netlist, not the drawn layout. The
+longer mirror lowers the pole at nd by about as much as it cuts the offset,
+and the header's phase margin is 53.1 degrees at ff in CI against 50, so the
+mirror cannot simply be lengthened. The disable clamp alone is not enough.
+No change is in the product yet, and the case stands under corner_crossings
+in signoff/pending.
