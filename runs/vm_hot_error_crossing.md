@@ -4,7 +4,7 @@ The corner crossing fs_hot_high (fs, 1.98 V corner supply, line bench at
 125 C) holds VM 4.08 mV below its ladder tap over the whole 1.62 to 1.98 V
 ramp, against the 3 mV of the project's row vm_hot_error, which is judged at
 ff and 125 C (2.69 mV there). The figure is from `make corner-crossings` on
-commit 4e4851b (runs/corner_crossings.md). VSL stays within 1.04 mV.
+commit 4e4851b, and again on commit d9d7584 (runs/corner_crossings.md). VSL stays within 1.04 mV.
 
 ## Cause
 
