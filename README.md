@@ -61,7 +61,7 @@ figure is the worst over the row's corners, samples and conditions.
 | retention, every corner, both patterns | 0 bits | 0 bits | every corner |
 | line_regulation | 20 mV or less | 1.09 mV | sf, -40 C |
 | trim, 40 samples | 30 mV or less | 6.47 mV | ss, 125 C |
-| trim_spread_before (stretch) | none | 20.19 mV | tt, -40 C |
+| trim_spread_before (stretch) | none | 20.19 mV | fs, 125 C |
 | hold_snm, 40 samples | 80 mV or more | 207.5 mV | sf, -40 C |
 | hold_snm_floor, 0.67 V bias, 40 samples | 80 mV or more | 119.7 mV | sf, -40 C |
 | footer_phase_margin | 50 degrees or more | 77.3 degrees | ff, no added load |
