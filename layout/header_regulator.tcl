@@ -37,9 +37,9 @@ set cursor 20.0
 resistor xrz1 17.85 4 {cz gp} VSS
 
 # pass fingers, then the clamp copy and the replica
-# The clamp copy sits at the right end, next to the rest of the clamp, because
-# its drain node is charged by 62 nA and a long track alongside gp slowed the
-# clamp too much to catch the gate after switch release.
+# The clamp copy sits next to the rest of the clamp, because its drain node is
+# pulled down by only 62 nA and must stay short to catch the gate after switch
+# release.
 set fingers {}
 for {set finger 1} {$finger <= 8} {incr finger} {
     lappend fingers [list xp$finger 1 {VDD vm} gp]
