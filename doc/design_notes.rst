@@ -283,3 +283,28 @@ Headroom bench stopped on the extracted regulators.
    least margin is 15.0 mV above the floor, at ff, 1.62 V and codes 0 (the
    footer pass), and no point leaves a cell unresolved
    (runs/operating_points.txt).
+
+Stability operating point lost at two crossings.
+   At the crossings sf, -40 C, 1.62 V and ff, 125 C, 1.98 V with high
+   passives, the stability bench's operating-point transient (optran) met a
+   singular matrix at vm on its first step and every node turned to nan, so
+   neither phase margin was measured. KLU factors with partial pivoting at a
+   relative threshold of 1e-3, and at these two points it picked a pivot too
+   small to use (the sparse solver converged on the same deck). The deck now
+   sets the threshold to 1e-2, which changes how the matrix is factored and
+   not the circuit or its tolerances. Both crossings then converge with no
+   cell unresolved, VM and VSL within 0.2 mV of a plain operating point with
+   gmin and source stepping. At ff the header margin moved from 53.07 to
+   52.69 degrees and the operating point by 0.3 mV on VSL, within the
+   default relative tolerance (1e-3) that bounds where any converged point
+   may land.
+
+Last row flipped under longer retention steps.
+   With the retention bench's time step capped at 20 ns instead of 2 ns
+   (tt, pattern 0), row 15 read back wholly inverted and two bits of row 3
+   wrong (18 errors); at 5, 10 and 50 ns no bit was wrong. Row 15 is the
+   write that lands on the clock edge where isolation starts, so its outcome
+   turns on a few nanoseconds that a 20 ns step does not resolve. The bench
+   keeps its 2 ns cap; whether that write has margin on the transistor
+   circuit, and not only in the simulator's steps, is not settled yet
+   (runs/ci_time_attempts.md, retention attempts 7 to 10).
