@@ -290,11 +290,13 @@ Stability operating point lost at two crossings.
    singular matrix at vm on its first step and every node turned to nan, so
    neither phase margin was measured. KLU factors with partial pivoting at a
    relative threshold of 1e-3, and at these two points it picked a pivot too
-   small to use (the sparse solver converged on the same deck). The deck now
-   sets the threshold to 1e-2, which changes how the matrix is factored and
-   not the circuit or its tolerances. Both crossings then converge with no
-   cell unresolved, VM and VSL within 0.2 mV of a plain operating point with
-   gmin and source stepping. At ff the header margin moved from 53.07 to
+   small to use. The sparse solver converged on the same deck, at twice the
+   time and to a point 1.2 mV lower on VM. The deck now sets the threshold
+   to 1e-2, which changes how the matrix is factored and not the circuit or
+   its tolerances. Both crossings then converge with no cell unresolved; at
+   sf, -40 C the point is VM 1.0961 V and VSL 0.3016 V, where a plain
+   operating point with gmin and source stepping found 1.096 V and 0.302 V.
+   At ff the header margin moved from 53.07 to
    52.69 degrees and the operating point by 0.3 mV on VSL, within the
    default relative tolerance (1e-3) that bounds where any converged point
    may land.
@@ -302,7 +304,8 @@ Stability operating point lost at two crossings.
 Last row flipped under longer retention steps.
    With the retention bench's time step capped at 20 ns instead of 2 ns
    (tt, pattern 0), row 15 read back wholly inverted and two bits of row 3
-   wrong (18 errors); at 5, 10 and 50 ns no bit was wrong. Row 15 is the
+   wrong (18 errors); at 5, 10 and 50 ns no bit was wrong, though at 50 ns
+   the switches released 200 ns early. Row 15 is the
    write that lands on the clock edge where isolation starts, so its outcome
    turns on a few nanoseconds that a 20 ns step does not resolve. The bench
    keeps its 2 ns cap; whether that write has margin on the transistor
