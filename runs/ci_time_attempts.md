@@ -64,3 +64,44 @@ draw of one sample at tt and 125 C unless the row says otherwise.
 Attempts 4 and 5 put bit errors into a run that has none with steps of at
 most 2 ns, so the macro transients keep that step. Each macro transient holds up
 to 4 GB, so make test now gives signoff one job for each 4.2 GiB.
+
+## Third round
+
+Made on 2026-12-24 from 08:50 to 09:35 UTC on this machine, with up to six
+simulations sharing it. Each retention run is the deck that
+`signoff sim signoff/zebret.toml retention --corner tt --at pattern=0` wrote
+at 02:45 UTC for commit 0da314d (the retention circuit and bench are unchanged
+since, apart from a layout comment), copied to a scratch folder, its `.tran`
+line changed, and run with `ngspice -b` under signoff's start-up file
+(SPICE_USERINIT_DIR). CPU time is user seconds from `/usr/bin/time`; time
+points from ngspice's `rusage all`. The four runs of each pair ran at once, so
+their times compare with each other, not with the clean-clone figures.
+
+| Attempt | Change | CPU time | Time points | Figures | Kept |
+|---|---|---|---|---|---|
+| retention 7 (reference) | none: `.tran 2n 16300n`, so at most 2 ns | 889 s | 12,692 | 0 bit errors, 771.38 and 793.93 mV, release at 3451.3 ns | - |
+| retention 8 | at most 5 ns (`.tran 2n 16300n 0 5n`) | 689 s | 8,168 | 0 bit errors, 771.38 and 793.93 mV | no (below) |
+| retention 9 | at most 10 ns | 615 s | 6,758 | 0 bit errors, 771.36 and 793.93 mV | no (below) |
+| retention 10 | at most 20 ns | 625 s | 6,014 | 18 bit errors: row 15 read back inverted, two bits of row 3 | no |
+| retention 11 | at most 50 ns | 621 s | 5,647 | 0 bit errors, 772.47 and 793.96 mV, switches released 200 ns early | no |
+
+A longer step saves at most 31% of a retention run, because the
+write and read phases need short steps at every clock edge whatever the cap.
+At 20 ns the row written on the edge where isolation starts came back
+inverted, so the outcome of that write turns on a few nanoseconds; a 10 ns cap
+sits a factor of two from that failure at one corner and one pattern, which is
+too little margin to trust at the other nine runs. The bench keeps its 2 ns
+cap (doc/design_notes.rst, "Last row flipped under longer retention steps").
+
+One trim session at tt, 27 C, sample 1, profiled on the same day through
+zebret.trim with each command timed: 15.2 s of CPU, of which loading the deck
+took 4.7 s (4.1 s of it expanding the kit's subcircuits and parameters for
+about 2,000 devices), the trim point's 5 us transient 5.4 s (604 Newton
+iterations for 72 time points, 180 of them in the first 0.1 us after the
+initial conditions) and the 8 us check transient 4.4 s. The load alone,
+over the 600 sessions that the trim row's 40 samples, five corners and three
+temperatures require, is 47 CPU-minutes; no change to a session was made.
+
+With the 2 ns cap kept and the trim sessions unchanged, the bench time stays
+about 420 CPU-minutes against 150: the ten retention runs and the 600 trim
+sessions alone take about 340. ci_time stays in signoff/pending.
