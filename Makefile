@@ -16,7 +16,7 @@ JOBS ?= $(shell python3 -c "import os; gib = os.sysconf('SC_PAGE_SIZE') * os.sys
 export TMPDIR := /tmp
 
 .PHONY: all build layouts layout-png retention-typical test unit rtl-test signoff pending \
-        operating-points trim-extremes line-codes corner-crossings array-check timing clean
+        operating-points trim-extremes line-codes corner-crossings retention-glitch array-check timing clean
 
 # ------------------------------------------------------------------------------
 # Main job: retention at the typical corner
@@ -116,6 +116,11 @@ corner-crossings: build
 	  "$(SIGNOFF) sim -j $(RUN_JOBS) signoff/crossings/zebret.toml startup line snm --corner $(CROSSINGS)" \
 	  "$(SIGNOFF) sim -j $(RUN_JOBS) signoff/crossings/zebret.toml stability --corner $(CROSSINGS)" \
 	  "$(SIGNOFF) sim -j $(RUN_JOBS) signoff/crossings/zebret.toml array_rw --corner $(CROSSINGS)"
+
+# One retention run with a 20 ns low pulse on SLEEP in RETAIN, at tt
+retention-glitch: build
+	scripts/record_run.sh runs/retention_glitch.md \
+	  "$(SIGNOFF) sim signoff/glitch/zebret.toml retention_glitch --corner tt"
 
 array-check: build
 	scripts/record_run.sh runs/array_rw.txt \

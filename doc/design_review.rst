@@ -50,22 +50,22 @@ change and was run; *planned* names where it will be added.
      - medium
      - 1.5 uA header tail with Cc near 1.5 pF, 2 uA bleed; retention prints
        bias_min_mv, held at 700 mV by the project's own row
-     - retention_bias_min row at every corner (covered; missed at ss and fs
-       by the entry undershoot of DR-4, listed in signoff/pending)
+     - retention_bias_min row at every corner (covered; least 765.3 mV at
+       ss in the clean-clone run of commit b3ca603, runs/signoff_zebret.md)
    * - DR-4
      - Sleep entry overshoot while the pass gates slew out of cut-off
      - medium
      - pass gates pre-biased from a replica while reg_en and sw_on are high
-     - sleep_entry_bias (tt, met at 711.7 mV) and wake_entry_bias (ss,
-       missed at 628.9 mV, listed in signoff/pending): the pre-bias holds the
-       gates, but the saturated header OTA winds its gate to VDD while VM
-       falls on the bleed
+     - sleep_entry_bias and wake_entry_bias (covered; 775.6 mV at tt and
+       723.6 mV at ss in the clean-clone run of commit b3ca603); the pre-bias
+       alone left the saturated header OTA winding its gate to VDD, which
+       the minimum-current clamp of FC-8 mends
    * - DR-5
      - A short low pulse on SLEEP reopens the switches without SETTLE
      - medium
      - wake latch set while SLEEP is low, cleared on entry to RETAIN
      - sequencer RTL test with a 20 ns pulse in RETAIN (covered); retention
-       run with that pulse (planned, listed in signoff/pending)
+       run with that pulse, ``make retention-glitch`` (runs/retention_glitch.md)
    * - DR-6
      - Minimum bitcell fails hold SNM at fs and -40 C
      - medium
@@ -93,13 +93,15 @@ change and was run; *planned* names where it will be added.
      - CI time at realistic run times
      - medium
      - CLK stopped in RETAIN, rail benches without the periphery
-     - runs/run_times.md and runs/ci_time.md (covered; CI took 72 minutes
-       against the 30 budgeted, listed in signoff/pending)
+     - runs/run_times.md and runs/ci_time.md (open; the clean-clone runs
+       took 78 to 90 minutes and about 420 CPU-minutes against 30 minutes
+       and 150, listed in signoff/pending with its attempts)
    * - DR-11
      - Kind models alone judges no layout
      - medium
      - each drawn leaf gets its layout key and a configuration of kind analog
-     - planned with the drawn core
+     - signoff/bias_generator.toml, trim_ladder.toml, footer_regulator.toml
+       and header_regulator.toml, each SIGNOFF PASS in CI (covered)
    * - DR-12
      - Clock power in sleep
      - low

@@ -111,7 +111,9 @@ Two commands serve the project.
 
 Recorded runs outside CI write their output under runs/, failures included:
 `make line-codes` (line regulation at trim codes 0 and 15 on both rails),
-`make corner-crossings`, `make trim-extremes`, `make array-check` and `make
+`make corner-crossings`, `make retention-glitch` (one retention run at tt with
+a 20 ns low pulse on SLEEP in RETAIN, judged by the rows of
+signoff/glitch/zebret.toml), `make trim-extremes`, `make array-check` and `make
 layout-png` (the pictures of the drawn leaves in doc/).
 
 The Python packages are listed in requirements.txt, and make installs them into
