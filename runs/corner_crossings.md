@@ -1,7 +1,7 @@
 # corner_crossings.md written by scripts/record_run.sh on 2026-12-24
-# commit: d9d7584
+# commit: c9f78ae
 # host: 8 cores
-$ signoff sim -j 3 signoff/crossings/zebret.toml startup line snm --corner ss_cold_low,ff_hot_low,sf_cold_low,fs_hot_high,ff_rc_high,ss_rc_low
+$ signoff sim -j 2 signoff/crossings/zebret.toml startup line snm --corner ss_cold_low,ff_hot_low,sf_cold_low,fs_hot_high,ff_rc_high,ss_rc_low
 line ss_cold_low temp=-40: bias_max=0.79502, bias_min=0.79411, bias_start=0.79411, bias_settling=0.79412, vm_error_max=0.0026281, vsl_error_max=0.0023781, vm_error_uv=2628.1, vsl_error_uv=2378.1, bias_delta_mv=0.9159, bias_delta_uv=915.9, bias_mean_mv=794.57, settling_uv=11, unresolved_cells=0
 line ss_cold_low temp=27: bias_max=0.79616, bias_min=0.79546, bias_start=0.79546, bias_settling=0.79546, vm_error_max=0.0019046, vsl_error_max=0.0017849, vm_error_uv=1904.6, vsl_error_uv=1784.9, bias_delta_mv=0.707, bias_delta_uv=707, bias_mean_mv=795.81, settling_uv=0.3, unresolved_cells=0
 line ss_cold_low temp=125: bias_max=0.79789, bias_min=0.79734, bias_start=0.79734, bias_settling=0.79734, vm_error_max=0.0011834, vsl_error_max=0.00068479, vm_error_uv=1183.4, vsl_error_uv=684.79, bias_delta_mv=0.5496, bias_delta_uv=549.6, bias_mean_mv=797.62, settling_uv=5.1, unresolved_cells=0
@@ -68,26 +68,26 @@ row startup_vm, met on the schematic: 1095.15 mV (at least 1060, at most 1140) a
 row startup_vsl, met on the schematic: 302.175 mV (at least 260, at most 340) at fs_hot_high temp=-40; 12 values from 299.87 to 302.18
 row hold_snm_floor, met on the schematic: 119.6855 mV (at least 80) at sf_cold_low temp=-40 vm_level=0.97 sample 18; 480 values from 119.69 to 283.2
 Not a sign-off. Schematic of sky130_fd_sc_hd__buf_2, sleep_switches, bitcell, precharge; runs in build/signoff/zebret.sim.startup+line+snm/spec
-# exit status 1, 479 s wall
-$ signoff sim -j 3 signoff/crossings/zebret.toml stability --corner ss_cold_low,ff_hot_low,sf_cold_low,fs_hot_high,ff_rc_high,ss_rc_low
-stability ss_cold_low iload=0: footer_ota_out_v=0.61661, footer_pass_vds_v=0.30095, header_ota_out_v=0.66352, header_pass_vds_v=0.52384, vm_v=1.0962, vsl_v=0.30095, unresolved_cells=0, footer_ugf=3.078e+05, footer_phase=-99.42, footer_pm_deg=80.58, footer_ugf_mhz=0.3078, header_ugf=2.6497e+06, header_phase=-109.66, header_pm_deg=70.344, header_ugf_mhz=2.6497
-stability ss_cold_low iload=2e-05: footer_ota_out_v=0.69666, footer_pass_vds_v=0.30294, header_ota_out_v=0.54735, header_pass_vds_v=0.5255, vm_v=1.0945, vsl_v=0.30294, unresolved_cells=0, footer_ugf=3.6587e+05, footer_phase=-94.974, footer_pm_deg=85.026, footer_ugf_mhz=0.36587, header_ugf=4.7032e+06, header_phase=-74.36, header_pm_deg=105.64, header_ugf_mhz=4.7032
-stability ff_hot_low iload=0: footer_ota_out_v=0.34129, footer_pass_vds_v=0.2999, header_ota_out_v=1.1321, header_pass_vds_v=0.52389, vm_v=1.0961, vsl_v=0.2999, unresolved_cells=0, footer_ugf=2.624e+05, footer_phase=-101.66, footer_pm_deg=78.345, footer_ugf_mhz=0.2624, header_ugf=2.0705e+06, header_phase=-122.35, header_pm_deg=57.653, header_ugf_mhz=2.0705
-stability ff_hot_low iload=2e-05: footer_ota_out_v=0.48291, footer_pass_vds_v=0.30302, header_ota_out_v=0.94876, header_pass_vds_v=0.5258, vm_v=1.0942, vsl_v=0.30302, unresolved_cells=0, footer_ugf=3.5214e+05, footer_phase=-94.229, footer_pm_deg=85.771, footer_ugf_mhz=0.35214, header_ugf=4.0722e+06, header_phase=-80.689, header_pm_deg=99.311, header_ugf_mhz=4.0722
-stability sf_cold_low iload=0: ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 19 more; see build/signoff/zebret.sim.stability/spec/stability/sf_cold_low_iload_0/run.log
-stability sf_cold_low iload=2e-05: ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 19 more; see build/signoff/zebret.sim.stability/spec/stability/sf_cold_low_iload_2e-05/run.log
-stability fs_hot_high iload=0: footer_ota_out_v=0.42527, footer_pass_vds_v=0.30063, header_ota_out_v=1.5291, header_pass_vds_v=0.88486, vm_v=1.0951, vsl_v=0.30063, unresolved_cells=0, footer_ugf=2.7128e+05, footer_phase=-102.36, footer_pm_deg=77.635, footer_ugf_mhz=0.27128, header_ugf=2.1235e+06, header_phase=-123.25, header_pm_deg=56.754, header_ugf_mhz=2.1235
-stability fs_hot_high iload=2e-05: footer_ota_out_v=0.56471, footer_pass_vds_v=0.30437, header_ota_out_v=1.3476, header_pass_vds_v=0.88661, vm_v=1.0934, vsl_v=0.30437, unresolved_cells=0, footer_ugf=3.6665e+05, footer_phase=-94.522, footer_pm_deg=85.478, footer_ugf_mhz=0.36665, header_ugf=4.062e+06, header_phase=-81.917, header_pm_deg=98.083, header_ugf_mhz=4.062
-stability ff_rc_high iload=0: ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 19 more; see build/signoff/zebret.sim.stability/spec/stability/ff_rc_high_iload_0/run.log
-stability ff_rc_high iload=2e-05: ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 19 more; see build/signoff/zebret.sim.stability/spec/stability/ff_rc_high_iload_2e-05/run.log
-stability ss_rc_low iload=0: footer_ota_out_v=0.61806, footer_pass_vds_v=0.30201, header_ota_out_v=0.65678, header_pass_vds_v=0.52401, vm_v=1.096, vsl_v=0.30201, unresolved_cells=0, footer_ugf=3.8418e+05, footer_phase=-100.9, footer_pm_deg=79.1, footer_ugf_mhz=0.38418, header_ugf=3.2682e+06, header_phase=-112.99, header_pm_deg=67.015, header_ugf_mhz=3.2682
-stability ss_rc_low iload=2e-05: footer_ota_out_v=0.69558, footer_pass_vds_v=0.30335, header_ota_out_v=0.54649, header_pass_vds_v=0.52551, vm_v=1.0945, vsl_v=0.30335, unresolved_cells=0, footer_ugf=4.6643e+05, footer_phase=-96.098, footer_pm_deg=83.903, footer_ugf_mhz=0.46643, header_ugf=5.7193e+06, header_phase=-78.634, header_pm_deg=101.37, header_ugf_mhz=5.7193
-row footer_phase_margin, not measured: 4 of 12 runs gave no value: at sf_cold_low iload=0, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 19 more; see build/signoff/zebret.sim.stability/spec/stability/sf_cold_low_iload_0/run.log
-row header_phase_margin, not measured: 4 of 12 runs gave no value: at sf_cold_low iload=0, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 19 more; see build/signoff/zebret.sim.stability/spec/stability/sf_cold_low_iload_0/run.log
-row stability_array_written, not measured: 4 of 12 runs gave no value: at sf_cold_low iload=0, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 19 more; see build/signoff/zebret.sim.stability/spec/stability/sf_cold_low_iload_0/run.log
+# exit status 1, 791 s wall
+$ signoff sim -j 2 signoff/crossings/zebret.toml stability --corner ss_cold_low,ff_hot_low,sf_cold_low,fs_hot_high,ff_rc_high,ss_rc_low
+stability ss_cold_low iload=0: footer_ota_out_v=0.61253, footer_pass_vds_v=0.30223, header_ota_out_v=0.66464, header_pass_vds_v=0.52382, vm_v=1.0962, vsl_v=0.30223, unresolved_cells=0, footer_ugf=3.0105e+05, footer_phase=-99.96, footer_pm_deg=80.04, footer_ugf_mhz=0.30105, header_ugf=2.6118e+06, header_phase=-109.88, header_pm_deg=70.125, header_ugf_mhz=2.6118
+stability ss_cold_low iload=2e-05: footer_ota_out_v=0.69584, footer_pass_vds_v=0.30426, header_ota_out_v=0.54168, header_pass_vds_v=0.52588, vm_v=1.0941, vsl_v=0.30426, unresolved_cells=0, footer_ugf=3.6386e+05, footer_phase=-94.58, footer_pm_deg=85.42, footer_ugf_mhz=0.36386, header_ugf=4.772e+06, header_phase=-71.641, header_pm_deg=108.36, header_ugf_mhz=4.772
+stability ff_hot_low iload=0: footer_ota_out_v=0.34129, footer_pass_vds_v=0.29991, header_ota_out_v=1.1324, header_pass_vds_v=0.52394, vm_v=1.0961, vsl_v=0.29991, unresolved_cells=0, footer_ugf=2.624e+05, footer_phase=-101.65, footer_pm_deg=78.345, footer_ugf_mhz=0.2624, header_ugf=2.067e+06, header_phase=-122.42, header_pm_deg=57.575, header_ugf_mhz=2.067
+stability ff_hot_low iload=2e-05: footer_ota_out_v=0.48424, footer_pass_vds_v=0.30287, header_ota_out_v=0.94773, header_pass_vds_v=0.52586, vm_v=1.0941, vsl_v=0.30287, unresolved_cells=0, footer_ugf=3.5234e+05, footer_phase=-94.195, footer_pm_deg=85.805, footer_ugf_mhz=0.35234, header_ugf=4.0773e+06, header_phase=-80.535, header_pm_deg=99.465, header_ugf_mhz=4.0773
+stability sf_cold_low iload=0: footer_ota_out_v=0.53634, footer_pass_vds_v=0.30157, header_ota_out_v=0.62973, header_pass_vds_v=0.52392, vm_v=1.0961, vsl_v=0.30157, unresolved_cells=0, footer_ugf=3.1303e+05, footer_phase=-99.446, footer_pm_deg=80.554, footer_ugf_mhz=0.31303, header_ugf=2.6635e+06, header_phase=-104.76, header_pm_deg=75.239, header_ugf_mhz=2.6635
+stability sf_cold_low iload=2e-05: footer_ota_out_v=0.61962, footer_pass_vds_v=0.30298, header_ota_out_v=0.51043, header_pass_vds_v=0.52941, vm_v=1.0906, vsl_v=0.30298, unresolved_cells=0, footer_ugf=3.7894e+05, footer_phase=-94.618, footer_pm_deg=85.382, footer_ugf_mhz=0.37894, header_ugf=5.0941e+06, header_phase=-69.984, header_pm_deg=110.02, header_ugf_mhz=5.0941
+stability fs_hot_high iload=0: footer_ota_out_v=0.42563, footer_pass_vds_v=0.30057, header_ota_out_v=1.5298, header_pass_vds_v=0.88485, vm_v=1.0952, vsl_v=0.30057, unresolved_cells=0, footer_ugf=2.7178e+05, footer_phase=-102.33, footer_pm_deg=77.674, footer_ugf_mhz=0.27178, header_ugf=2.0841e+06, header_phase=-123.16, header_pm_deg=56.836, header_ugf_mhz=2.0841
+stability fs_hot_high iload=2e-05: footer_ota_out_v=0.5647, footer_pass_vds_v=0.30436, header_ota_out_v=1.3478, header_pass_vds_v=0.88654, vm_v=1.0935, vsl_v=0.30436, unresolved_cells=0, footer_ugf=3.667e+05, footer_phase=-94.523, footer_pm_deg=85.477, footer_ugf_mhz=0.3667, header_ugf=3.9951e+06, header_phase=-82.122, header_pm_deg=97.878, header_ugf_mhz=3.9951
+stability ff_rc_high iload=0: footer_ota_out_v=0.33417, footer_pass_vds_v=0.29991, header_ota_out_v=1.5114, header_pass_vds_v=0.88358, vm_v=1.0964, vsl_v=0.29991, unresolved_cells=0, footer_ugf=2.2742e+05, footer_phase=-101.03, footer_pm_deg=78.966, footer_ugf_mhz=0.22742, header_ugf=1.7706e+06, header_phase=-118.27, header_pm_deg=61.731, header_ugf_mhz=1.7706
+stability ff_rc_high iload=2e-05: footer_ota_out_v=0.48365, footer_pass_vds_v=0.30258, header_ota_out_v=1.3159, header_pass_vds_v=0.88521, vm_v=1.0948, vsl_v=0.30258, unresolved_cells=0, footer_ugf=3.0492e+05, footer_phase=-93.227, footer_pm_deg=86.773, footer_ugf_mhz=0.30492, header_ugf=3.7038e+06, header_phase=-74.596, header_pm_deg=105.4, header_ugf_mhz=3.7038
+stability ss_rc_low iload=0: footer_ota_out_v=0.61803, footer_pass_vds_v=0.30198, header_ota_out_v=0.65693, header_pass_vds_v=0.52407, vm_v=1.0959, vsl_v=0.30198, unresolved_cells=0, footer_ugf=3.8474e+05, footer_phase=-100.91, footer_pm_deg=79.094, footer_ugf_mhz=0.38474, header_ugf=3.3319e+06, header_phase=-113.2, header_pm_deg=66.798, header_ugf_mhz=3.3319
+stability ss_rc_low iload=2e-05: footer_ota_out_v=0.69557, footer_pass_vds_v=0.30347, header_ota_out_v=0.54646, header_pass_vds_v=0.52524, vm_v=1.0947, vsl_v=0.30347, unresolved_cells=0, footer_ugf=4.6735e+05, footer_phase=-96.09, footer_pm_deg=83.91, footer_ugf_mhz=0.46736, header_ugf=5.8693e+06, header_phase=-78.235, header_pm_deg=101.77, header_ugf_mhz=5.8693
+row footer_phase_margin, met on the schematic: 77.6741 deg (at least 50) at fs_hot_high iload=0; 12 values from 77.674 to 86.773
+row header_phase_margin, met on the schematic: 56.8358 deg (at least 50) at fs_hot_high iload=0; 12 values from 56.836 to 110.02
+row stability_array_written, met on the schematic: 0 cells (at most 0) at ss_cold_low iload=0; 12 values from 0 to 0
 Not a sign-off. Schematic of sky130_fd_sc_hd__buf_2, sleep_switches, bitcell, precharge; runs in build/signoff/zebret.sim.stability/spec
-# exit status 1, 3076 s wall
-$ signoff sim -j 3 signoff/crossings/zebret.toml array_rw --corner ss_cold_low,ff_hot_low,sf_cold_low,fs_hot_high,ff_rc_high,ss_rc_low
+# exit status 0, 762 s wall
+$ signoff sim -j 2 signoff/crossings/zebret.toml array_rw --corner ss_cold_low,ff_hot_low,sf_cold_low,fs_hot_high,ff_rc_high,ss_rc_low
 array_rw ss_cold_low: bit_errors=0, read_errors=0, stray_wordline_mv=0.45195, vm_drop_max_mv=3.5662, vsl_rise_max_mv=9.4567
 array_rw ff_hot_low: bit_errors=0, read_errors=0, stray_wordline_mv=0.4983, vm_drop_max_mv=11.802, vsl_rise_max_mv=17.962
 array_rw sf_cold_low: bit_errors=0, read_errors=0, stray_wordline_mv=0.056297, vm_drop_max_mv=7.1896, vsl_rise_max_mv=13.063
@@ -96,4 +96,4 @@ array_rw ff_rc_high: bit_errors=0, read_errors=0, stray_wordline_mv=0.05539, vm_
 array_rw ss_rc_low: bit_errors=0, read_errors=0, stray_wordline_mv=0.45195, vm_drop_max_mv=3.057, vsl_rise_max_mv=9.4567
 row array_rw, met on the schematic: 0 bits (at most 0) at ss_cold_low; 6 values from 0 to 0
 Not a sign-off. Schematic of sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__lpflow_inputiso0p_1, write_driver, sense_amplifier and 5 more; runs in build/signoff/zebret.sim.array_rw/spec
-# exit status 0, 1164 s wall
+# exit status 0, 1390 s wall
