@@ -88,12 +88,19 @@ regulation at trim codes 0 and 15 on both rails stays at 1.32 mV or less at
 every corner and temperature, and VM within 2.78 mV of its tap at ff and
 125 C (runs/line_codes.md).
 
-The corner crossings run outside CI (runs/corner_crossings.md) met every row
-of startup, line, snm and array_rw except vm_hot_error at fs, 125 C and
-1.98 V, where VM stands 4.08 mV below its tap (runs/vm_hot_error_crossing.md).
-The stability bench measured both phase margins at four crossings (header
-56.8 degrees or more), and its operating point failed at the other two. Both
-are open in signoff/pending.
+The corner crossings run outside CI (runs/corner_crossings.md, commit
+c9f78ae) met every row of startup, line, snm, stability and array_rw except
+vm_hot_error at fs, 125 C and 1.98 V, where VM stands 4.08 mV below its tap
+(runs/vm_hot_error_crossing.md, open in signoff/pending). Both phase margins
+were measured at all six crossings (header 56.8 degrees or more, footer 77.7
+or more) once the stability bench's pivot threshold was raised (see the
+design notes).
+
+A retention run at tt with a 20 ns low pulse on SLEEP in RETAIN (`make
+retention-glitch`, runs/retention_glitch.md, commit 889c814) read back with 0
+bit errors: the switches closed 1.6 ns after the pulse began and stayed closed
+for 2.25 us through WAKE and a new SETTLE, and the cell bias after the second
+entry stayed at 775.6 mV or more.
 
 The sequencer's tests pass on the RTL (237 checks) and on the Yosys netlist
 (226 checks) and catch each of the five planted bugs. The four drawn leaves
