@@ -22,12 +22,6 @@ iinj_h  0         vm   dc 0 ac 0
 
 iextra vm vsl dc {iload}
 
-* KLU's partial pivoting at its default relative threshold (1e-3) meets a
-* singular matrix at vm on the first step of the operating-point transient at
-* sf, -40 C, 1.62 V and at ff, 125 C, 1.98 V with high passives, and every node
-* turns to nan. A threshold of 1e-2 pivots on larger entries; it changes how the
-* matrix is factored, not the circuit or the tolerances.
-.option pivrel=1e-2
 
 * ------------------------------------------------------------------------------
 * Analysis

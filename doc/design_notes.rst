@@ -289,25 +289,30 @@ Stability operating point lost at two crossings.
    passives, the stability bench's operating-point transient (optran) met a
    singular matrix at vm on its first step and every node turned to nan, so
    neither phase margin was measured. KLU factors with partial pivoting at a
-   relative threshold of 1e-3, and at these two points it picked a pivot too
-   small to use. The sparse solver converged on the same deck, at twice the
-   time and to a point 1.2 mV lower on VM. The deck now sets the threshold
-   to 1e-2, which changes how the matrix is factored and not the circuit or
-   its tolerances. Both crossings then converge with no cell unresolved; at
-   sf, -40 C the point is VM 1.0961 V and VSL 0.3016 V, where a plain
-   operating point with gmin and source stepping found 1.096 V and 0.302 V.
-   At ff the header margin moved from 53.07 to
-   52.69 degrees and the operating point by 0.3 mV on VSL, within the
-   default relative tolerance (1e-3) that bounds where any converged point
-   may land.
+   relative threshold of 1e-3. The sparse solver converged on the same deck,
+   at twice the time and to a point 1.2 mV lower on VM. Raising KLU's
+   threshold to 1e-2 in the deck made both crossings converge with no cell
+   unresolved (sf, -40 C: VM 1.0961 V and VSL 0.3016 V, where a plain
+   operating point with gmin and source stepping found 1.096 V and 0.302 V),
+   but in the clean-clone run of commit 29bd2c3 the same deck at sf, 125 C
+   and 20 uA of added load ended its operating-point transient at VSL 8.9 V
+   with all 256 cells unresolved, and no footer margin was found. The
+   threshold was taken out again, so the bench is the one that every earlier
+   clean-clone run passed, and the two crossings stay open in
+   signoff/pending. The optran start needs a mend that holds at every corner
+   and crossing; it is not found yet.
 
-Last row flipped under longer retention steps.
+Word lines lost under longer retention steps.
    With the retention bench's time step capped at 20 ns instead of 2 ns
    (tt, pattern 0), row 15 read back wholly inverted and two bits of row 3
    wrong (18 errors); at 5, 10 and 50 ns no bit was wrong, though at 50 ns
-   the switches released 200 ns early. Row 15 is the
-   write that lands on the clock edge where isolation starts, so its outcome
-   turns on a few nanoseconds that a 20 ns step does not resolve. The bench
-   keeps its 2 ns cap; whether that write has margin on the transistor
-   circuit, and not only in the simulator's steps, is not settled yet
-   (runs/ci_time_attempts.md, retention attempts 7 to 10).
+   the switches released 200 ns early. A rerun at 20 ns that saved the word
+   lines of rows 3 and 15 and four of their cells showed the cause: word line
+   3 never rose in the write phase, so row 3 kept the state it powered up in,
+   and word line 15 never rose in the read phase, so the sense amplifiers
+   resolved on precharged bit lines; every saved cell of row 15 held its data.
+   At 2 ns no retention or array_rw run has read a bit wrong. Why a word
+   line pulse is lost under long steps (the width of the word-line enable, or
+   a race between it and the address at the decoder) was not traced further.
+   The bench keeps its 2 ns cap (runs/ci_time_attempts.md, retention attempts
+   7 to 11).

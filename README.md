@@ -89,12 +89,13 @@ every corner and temperature, and VM within 2.78 mV of its tap at ff and
 125 C (runs/line_codes.md).
 
 The corner crossings run outside CI (runs/corner_crossings.md, commit
-c9f78ae) met every row of startup, line, snm, stability and array_rw except
-vm_hot_error at fs, 125 C and 1.98 V, where VM stands 4.08 mV below its tap
-(runs/vm_hot_error_crossing.md, open in signoff/pending). Both phase margins
-were measured at all six crossings (header 56.8 degrees or more, footer 77.7
-or more) once the stability bench's pivot threshold was raised (see the
-design notes).
+c9f78ae) met every row of startup, line, snm and array_rw except vm_hot_error
+at fs, 125 C and 1.98 V, where VM stands 4.08 mV below its tap
+(runs/vm_hot_error_crossing.md). That run's stability deck carried a raised
+KLU pivot threshold, which measured both phase margins at all six crossings
+(header 56.8 degrees or more, footer 77.7 or more) but lost the operating
+point at sf, 125 C in CI; the threshold was taken out, so stability's
+operating point at two crossings is open again. Both are in signoff/pending.
 
 A retention run at tt with a 20 ns low pulse on SLEEP in RETAIN (`make
 retention-glitch`, runs/retention_glitch.md, commit 889c814) read back with 0

@@ -87,11 +87,14 @@ their times compare with each other, not with the clean-clone figures.
 
 A longer step saves at most 31% of a retention run, because the
 write and read phases need short steps at every clock edge whatever the cap.
-At 20 ns the row written on the edge where isolation starts came back
-inverted, so the outcome of that write turns on a few nanoseconds; a 10 ns cap
-sits a factor of two from that failure at one corner and one pattern, which is
-too little margin to trust at the other nine runs. The bench keeps its 2 ns
-cap (doc/design_notes.rst, "Last row flipped under longer retention steps").
+At 20 ns row 15 came back inverted and two bits of row 3 wrong. A rerun of
+attempt 10 that saved the word lines of rows 3 and 15 (11:06 to 11:17 UTC)
+showed word line 3 never rising in the write phase and word line 15 never
+rising in the read phase: a word-line pulse is lost under long steps. A 10 ns
+cap sits a factor of two from that failure at one corner and one pattern,
+which is too little margin to trust at the other nine runs. The bench keeps
+its 2 ns cap (doc/design_notes.rst, "Word lines lost under longer retention
+steps").
 
 One trim session at tt, 27 C, sample 1, profiled on the same day through
 zebret.trim with each command timed: 15.2 s of CPU, of which loading the deck
