@@ -81,3 +81,29 @@ other benches ran 5 to 15% longer than in the second run for the shared
 machine. The whole run, at about 425 CPU-minutes, would take about 215
 minutes on a 2-core machine, against 150 CPU-minutes and 120 minutes of CI.
 ci_time stays in signoff/pending.
+
+## Fourth run
+
+A fourth clean-clone run, of commit 29bd2c3, exited 2 in 5,179 s (86 minutes)
+with SIGNOFF FAIL on the stability bench at sf (runs/signoff_zebret.md,
+fourth run), with one scratch retention run sharing the machine for 11
+minutes. By the same measure its benches took the times below.
+
+| Bench | Runs | CPU minutes | Longest run, minutes |
+|---|---|---|---|
+| trim | 600 | 164.7 | 0.6 |
+| retention | 10 | 160.6 | 17.4 |
+| stability | 10 | 23.1 | 2.6 |
+| sleep | 2 | 15.4 | 7.7 |
+| wake | 1 | 8.1 | 8.1 |
+| line | 15 | 7.3 | 0.6 |
+| array_rw | 1 | 6.2 | 6.2 |
+| regulators_op | 20 | 6.1 | 0.4 |
+| snm | 800 | 5.5 | under 0.1 |
+| startup | 10 | 4.8 | 0.6 |
+| all benches | 1,469 | 401.7 | |
+
+With about 5 minutes of builds, tests and leaf configurations and 1.4 of the
+planted fault, the run used about 408 CPU-minutes, against 150; on 2 cores it
+would take about 205 minutes. The attempts of this session on the retention
+step and the trim session are in runs/ci_time_attempts.md (third round).

@@ -135,3 +135,33 @@ unchanged.
 | Row-keyed write and read of every row at full rails | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
 | ADDR and D level while the sleep current is measured | at least 45, at most 55 | 50.018 | % of VDD | tt | 50.018 | 50.018 | met on the schematic |
 | Rail error 200 ns after sleep exit, in microvolts | at most 20000 | 475 | uV | ss | 475 | 475 | met on the schematic |
+
+## Fourth run, with a raised pivot threshold in the stability bench
+
+`bash .ci/run` ran on a clean clone of commit 29bd2c3 with an empty HOME and
+a copy of shared/ beside it, from 10:48 to 12:14 UTC on 2026-12-24, with five
+jobs. It exited 2 in 5,179 s and ended in SIGNOFF FAIL: spec 29 of 38 items
+passed, lock and faults passed (footer_switch_gate caught). Beside the six
+pending rows, footer_phase_margin, header_phase_margin and
+stability_array_written failed, none of them on signoff/pending: at sf,
+125 C and 20 uA of added load the stability deck, which then set KLU's
+relative pivot threshold to 1e-2, ended its operating-point transient at
+VSL 8.9 V with all 256 cells unresolved, and no footer unity-gain crossing
+was found. The other nine stability runs measured both margins (least
+header 52.69 degrees at ff, footer 77.20). The threshold was taken out
+after this run (commit e5cb2b6), which returns the bench to the one of the
+third run. On that tree, `signoff sim -j 5 signoff/zebret.toml stability`
+met both phase-margin rows and stability_array_written at all five corners
+(header 53.07 degrees and footer 77.26 at ff, as in the third run;
+runs/stability_after_revert.txt); the whole of CI has not been run on it. The
+four drawn leaves each ended in SIGNOFF PASS, with
+kick_via_missing caught; the unit tests gave 60 passed, and the sequencer
+test 237 checks on the RTL and 226 on the netlist with all five planted bugs
+caught. A retention run of a scratch deck (one job) shared the machine from
+11:06 to 11:17.
+
+Every other row matched the third run: retention 0 bits everywhere,
+retention_bias_min 765.27 mV (ss), sleep_entry_bias 775.57 mV (tt),
+wake_entry_bias 723.63 mV (ss), trim 6.466 mV, line 1.0868 mV, loop_headroom
+15.043 mV, vm_hot_error 2.6914 mV, sleep 6.4635 uA, hold SNM 207.54 mV and
+119.69 mV at 0.67 V.
