@@ -50,8 +50,9 @@ The ports are listed below. Digital ports are 1.8 V CMOS levels on VDD.
 ## 3 Results
 
 The figures below come from the sign-off run of a clean clone of commit
-b3ca603 (runs/signoff_zebret.md, third run, with its timing in
-runs/ci_time.md). The bias generator, the trim ladder and both regulators are
+c710c91 (runs/signoff_zebret.md, fifth run, with its timing in
+runs/ci_time.md), whose table is identical to that of the third run, of
+b3ca603. The bias generator, the trim ladder and both regulators are
 simulated from their extracted layout in every row, and the array, the sleep
 switches, the sequencer and the standard cells from their netlists. Each
 figure is the worst over the row's corners, samples and conditions.

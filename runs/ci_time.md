@@ -107,3 +107,31 @@ With about 5 minutes of builds, tests and leaf configurations and 1.4 of the
 planted fault, the run used about 408 CPU-minutes, against 150; on 2 cores it
 would take about 205 minutes. The attempts of this session on the retention
 step and the trim session are in runs/ci_time_attempts.md (third round).
+
+## Fifth run
+
+A fifth clean-clone run, of commit c710c91, exited 0 in 4,102 s (68 minutes)
+with SIGNOFF OPEN (runs/signoff_zebret.md, fifth run), with no other
+simulation on the machine. By the same measure its benches took the times
+below.
+
+| Bench | Runs | CPU minutes | Longest run, minutes |
+|---|---|---|---|
+| retention | 10 | 134.3 | 14.2 |
+| trim | 600 | 123.1 | 0.4 |
+| stability | 10 | 19.3 | 2.1 |
+| sleep | 2 | 12.8 | 6.4 |
+| wake | 1 | 6.6 | 6.6 |
+| line | 15 | 5.7 | 0.4 |
+| array_rw | 1 | 4.9 | 4.9 |
+| regulators_op | 20 | 4.5 | 0.3 |
+| snm | 800 | 4.3 | under 0.1 |
+| startup | 10 | 3.7 | 0.4 |
+| all benches | 1,469 | 319.3 | |
+
+With about 5 minutes of builds, tests and leaf configurations and about 1 of
+the planted fault, the run used about 325 CPU-minutes against 150, and 68
+minutes of wall time against 30 on 8 cores. On a 2-core machine it would take
+about 165 minutes, beyond CI's 120. The lower figure than the earlier runs
+comes from a quiet machine, not from a change to any bench. ci_time stays in
+signoff/pending.

@@ -165,3 +165,16 @@ retention_bias_min 765.27 mV (ss), sleep_entry_bias 775.57 mV (tt),
 wake_entry_bias 723.63 mV (ss), trim 6.466 mV, line 1.0868 mV, loop_headroom
 15.043 mV, vm_hot_error 2.6914 mV, sleep 6.4635 uA, hold SNM 207.54 mV and
 119.69 mV at 0.67 V.
+
+## Fifth run, after the revert
+
+`bash .ci/run` ran on a clean clone of commit c710c91 with an empty HOME and
+a copy of shared/ beside it, from 12:46 to 13:54 UTC on 2026-12-24, with five
+jobs and nothing else running. It exited 0 in 4,102 s and ended in SIGNOFF
+OPEN: spec 32 of 38 items passed, lock and faults passed (footer_switch_gate
+caught), and the six failed items (model_agreement and the five sequencer
+rows) are on signoff/pending. The four drawn leaves each ended in SIGNOFF
+PASS with kick_via_missing caught, the unit tests gave 60 passed, and the
+sequencer test caught all five planted bugs. Its
+build/signoff/zebret/spec/table.md is identical, line for line, to the third
+run's table above.
