@@ -94,8 +94,8 @@ change and was run; *planned* names where it will be added.
      - medium
      - CLK stopped in RETAIN, rail benches without the periphery
      - runs/run_times.md and runs/ci_time.md (open; the clean-clone runs
-       took 78 to 90 minutes and about 420 CPU-minutes against 30 minutes
-       and 150, listed in signoff/pending with its attempts)
+       took 68 to 90 minutes and about 325 to 425 CPU-minutes against 30
+       minutes and 150, listed in signoff/pending with its attempts)
    * - DR-11
      - Kind models alone judges no layout
      - medium
