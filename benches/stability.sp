@@ -26,7 +26,7 @@ iextra vm vsl dc {iload}
 * ------------------------------------------------------------------------------
 * Analysis
 * ------------------------------------------------------------------------------
-* The analyses run in the order op1, ac1 to ac4, and the vectors are named by
+* The analyses run in the order op1, ac1 to ac8, and the vectors are named by
 * those plots.
 * T = (Tv*Ti - 1)/(Tv + Ti + 2), where Tv = -v(rail)/v(sense) under voltage
 * injection and Ti is the ratio of the currents into the rail side and into
@@ -58,6 +58,10 @@ echo "vsl_v = $&vsl_v"
 
 .control
 
+* ------------------------------------------------------------------------------
+* Pin load 20 pF
+* ------------------------------------------------------------------------------
+
 * footer loop
 alter @vinj_f[acmag] = 1
 ac dec 40 1k 1g
@@ -70,12 +74,14 @@ let ti_f = (1 - isense_f)/isense_f
 let t_f = (ac1.tv_f*ti_f - 1)/(ac1.tv_f + ti_f + 2)
 let t_f_db = db(t_f)
 let t_f_ph = 180/pi*cph(t_f)
-meas ac footer_ugf when t_f_db = 0 fall=1
-meas ac footer_phase find t_f_ph at=footer_ugf
-let footer_pm_deg = 180 + footer_phase
-let footer_ugf_mhz = footer_ugf/1e6
-echo "footer_pm_deg = $&footer_pm_deg"
-echo "footer_ugf_mhz = $&footer_ugf_mhz"
+meas ac footer_ugf_20p when t_f_db = 0 fall=1
+meas ac footer_phase_20p find t_f_ph at=footer_ugf_20p
+let footer_pm_20p = 180 + footer_phase_20p
+let past = t_f_ph le -180
+let footer_gm_20p = -vecmax(t_f_db - 1000*(1 - past))
+if footer_gm_20p gt 500
+  let footer_gm_20p = -t_f_db[length(t_f_db) - 1]
+end
 alter @iinj_f[acmag] = 0
 
 * header loop
@@ -90,12 +96,96 @@ let ti_h = (1 - isense_h)/isense_h
 let t_h = (ac3.tv_h*ti_h - 1)/(ac3.tv_h + ti_h + 2)
 let t_h_db = db(t_h)
 let t_h_ph = 180/pi*cph(t_h)
-meas ac header_ugf when t_h_db = 0 fall=1
-meas ac header_phase find t_h_ph at=header_ugf
-let header_pm_deg = 180 + header_phase
-let header_ugf_mhz = header_ugf/1e6
+meas ac header_ugf_20p when t_h_db = 0 fall=1
+meas ac header_phase_20p find t_h_ph at=header_ugf_20p
+let header_pm_20p = 180 + header_phase_20p
+let past = t_h_ph le -180
+let header_gm_20p = -vecmax(t_h_db - 1000*(1 - past))
+if header_gm_20p gt 500
+  let header_gm_20p = -t_h_db[length(t_h_db) - 1]
+end
+alter @iinj_h[acmag] = 0
+
+* ------------------------------------------------------------------------------
+* Pin load 5 pF
+* ------------------------------------------------------------------------------
+* The pins see 5 to 20 pF. The lighter load lets the pin resistor's pole move
+* up into the header's crossover, so both ends are run and the worse is kept.
+
+alter cvmp = 5p
+alter cvslp = 5p
+
+* footer loop
+alter @vinj_f[acmag] = 1
+ac dec 40 1k 1g
+let tv_f = -v(vsl)/v(sense_vsl)
+alter @vinj_f[acmag] = 0
+alter @iinj_f[acmag] = 1
+ac dec 40 1k 1g
+let isense_f = -i(vinj_f)
+let ti_f = (1 - isense_f)/isense_f
+let t_f = (ac5.tv_f*ti_f - 1)/(ac5.tv_f + ti_f + 2)
+let t_f_db = db(t_f)
+let t_f_ph = 180/pi*cph(t_f)
+meas ac footer_ugf_5p when t_f_db = 0 fall=1
+meas ac footer_phase_5p find t_f_ph at=footer_ugf_5p
+let footer_pm_5p = 180 + footer_phase_5p
+let past = t_f_ph le -180
+let footer_gm_5p = -vecmax(t_f_db - 1000*(1 - past))
+if footer_gm_5p gt 500
+  let footer_gm_5p = -t_f_db[length(t_f_db) - 1]
+end
+alter @iinj_f[acmag] = 0
+
+* header loop
+alter @vinj_h[acmag] = 1
+ac dec 40 1k 1g
+let tv_h = -v(vm)/v(sense_vm)
+alter @vinj_h[acmag] = 0
+alter @iinj_h[acmag] = 1
+ac dec 40 1k 1g
+let isense_h = -i(vinj_h)
+let ti_h = (1 - isense_h)/isense_h
+let t_h = (ac7.tv_h*ti_h - 1)/(ac7.tv_h + ti_h + 2)
+let t_h_db = db(t_h)
+let t_h_ph = 180/pi*cph(t_h)
+meas ac header_ugf_5p when t_h_db = 0 fall=1
+meas ac header_phase_5p find t_h_ph at=header_ugf_5p
+let header_pm_5p = 180 + header_phase_5p
+let past = t_h_ph le -180
+let header_gm_5p = -vecmax(t_h_db - 1000*(1 - past))
+if header_gm_5p gt 500
+  let header_gm_5p = -t_h_db[length(t_h_db) - 1]
+end
+
+* ------------------------------------------------------------------------------
+* Worse of the two pin loads
+* ------------------------------------------------------------------------------
+* A gain margin with no phase crossing below 1 GHz is the loop's attenuation
+* at 1 GHz, which the margin exceeds.
+
+let footer_pm_deg  = (ac2.footer_pm_20p + ac6.footer_pm_5p - abs(ac2.footer_pm_20p - ac6.footer_pm_5p))/2
+let header_pm_deg  = (ac4.header_pm_20p + header_pm_5p - abs(ac4.header_pm_20p - header_pm_5p))/2
+let footer_gm_db   = (ac2.footer_gm_20p + ac6.footer_gm_5p - abs(ac2.footer_gm_20p - ac6.footer_gm_5p))/2
+let header_gm_db   = (ac4.header_gm_20p + header_gm_5p - abs(ac4.header_gm_20p - header_gm_5p))/2
+let footer_pm_20p_deg = ac2.footer_pm_20p
+let footer_pm_5p_deg  = ac6.footer_pm_5p
+let header_pm_20p_deg = ac4.header_pm_20p
+let header_pm_5p_deg  = header_pm_5p
+let footer_ugf_mhz = ac2.footer_ugf_20p/1e6
+let header_ugf_mhz = ac4.header_ugf_20p/1e6
+let header_ugf_5p_mhz = header_ugf_5p/1e6
+echo "footer_pm_deg = $&footer_pm_deg"
 echo "header_pm_deg = $&header_pm_deg"
+echo "footer_gm_db = $&footer_gm_db"
+echo "header_gm_db = $&header_gm_db"
+echo "footer_pm_20p_deg = $&footer_pm_20p_deg"
+echo "footer_pm_5p_deg = $&footer_pm_5p_deg"
+echo "header_pm_20p_deg = $&header_pm_20p_deg"
+echo "header_pm_5p_deg = $&header_pm_5p_deg"
+echo "footer_ugf_mhz = $&footer_ugf_mhz"
 echo "header_ugf_mhz = $&header_ugf_mhz"
+echo "header_ugf_5p_mhz = $&header_ugf_5p_mhz"
 .endc
 
 .end

@@ -378,8 +378,20 @@ Cwire_wl14  wl14  VSS  15f
 Cwire_wl15  wl15  VSS  15f
 
 * retention rails, a strap on every row
+* Each rail runs as 16 metal1 straps of about 0.5 x 60 um. At the kit's
+* 25.8 aF/um^2 and 40.6 aF/um of fringe (Magic extraction rules) and 44 aF/um
+* to a neighbour on each side, the straps make about 180 fF; 300 fF also
+* covers the spine and the wiring inside the cells.
 Cwire_vm   vm   VSS  300f
 Cwire_vsl  vsl  VSS  300f
+
+* n-well under the pull-ups, on VM
+* The array is not drawn yet. A logic-rule cell of about 3.0 x 4.6 um holds an
+* n-well of about 2.0 x 4.6 um, so 256 cells give about 2,400 um^2, and at the
+* kit's 120 aF/um^2 of n-well to substrate (Magic extraction rules) that is
+* 0.28 pF. 0.3 pF covers the well's edges.
+Cwell_vm   vm   VSS  300f
+
 * precharge gate line
 Cwire_pchg  pchg_b  VSS  20f
 

@@ -25,10 +25,22 @@ foreach net $ports {
     }
 }
 
+# Track order, from the row outwards. Nets that the leaf names in
+# track_order come first, in that order, so that it can keep quiet nets
+# between its loop nodes and its logic; the rest follow by name.
+if {![info exists track_order]} { set track_order {} }
+
 foreach side {up down} {
     set sign [expr {$side eq "up" ? 1 : -1}]
-    set index 0
+    set ordered {}
+    foreach net $track_order {
+        if {$net in $nets($side)} { lappend ordered $net }
+    }
     foreach net [lsort $nets($side)] {
+        if {$net ni $ordered} { lappend ordered $net }
+    }
+    set index 0
+    foreach net $ordered {
         set track($side,$net) [expr {$base($side) + $sign * $index * $pitch}]
         incr index
     }
