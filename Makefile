@@ -16,7 +16,7 @@ JOBS ?= $(shell python3 -c "import os; gib = os.sysconf('SC_PAGE_SIZE') * os.sys
 export TMPDIR := /tmp
 
 .PHONY: all build layouts layout-png retention-typical test unit rtl-test signoff pending \
-        operating-points trim-extremes line-codes corner-crossings retention-glitch array-check timing clean
+        operating-points trim-extremes line-codes corner-crossings retention-glitch standby-current array-check timing clean
 
 # ------------------------------------------------------------------------------
 # Main job: retention at the typical corner
@@ -121,6 +121,12 @@ corner-crossings: build
 retention-glitch: build
 	scripts/record_run.sh runs/retention_glitch.md \
 	  "$(SIGNOFF) sim signoff/glitch/zebret.toml retention_glitch --corner tt"
+
+# Standby at full rails against retention, clock stopped and running, split by
+# block, at tt, between and at ff (rows of signoff/standby/zebret.toml)
+standby-current: build
+	scripts/record_run.sh runs/standby_current.md \
+	  "$(SIGNOFF) sim -j $(RUN_JOBS) signoff/standby/zebret.toml standby"
 
 array-check: build
 	scripts/record_run.sh runs/array_rw.txt \

@@ -157,6 +157,23 @@ let release_ns = trelease * 1e9
 let bias_settled_mv = bias_before_wake * 1000
 
 * ------------------------------------------------------------------------------
+* Cell bias on the supply edges
+* ------------------------------------------------------------------------------
+* Plateaus are read just before each edge. The falling edges at 6 and 10 us and
+* the rising edge at 8 us are each watched for 1.5 us from their start.
+meas tran bias_high find bias at=5.95u
+meas tran bias_low  find bias at=7.95u
+meas tran bias_fall1 min bias from=6u to=7.5u
+meas tran bias_fall2 min bias from=10u to=11.5u
+meas tran bias_rise  max bias from=8u to=9.5u
+let plateau_high_mv = bias_high * 1000
+let plateau_low_mv  = bias_low * 1000
+let edge_min_mv     = 1000 * (bias_fall1 + bias_fall2 - abs(bias_fall1 - bias_fall2)) / 2
+let edge_max_mv     = bias_rise * 1000
+let edge_dip_mv     = plateau_high_mv - edge_min_mv
+let edge_rise_mv    = edge_max_mv - plateau_low_mv
+
+* ------------------------------------------------------------------------------
 * Read-back check
 * ------------------------------------------------------------------------------
 * Q of row r is sampled 45 ns after the falling edge that fires the sense
@@ -197,6 +214,7 @@ while r < 16
 end
 let bit_errors = wrong
 print bit_errors bias_min_mv bias_settled_mv isolate_ns release_ns
+print plateau_high_mv plateau_low_mv edge_min_mv edge_max_mv edge_dip_mv edge_rise_mv
 .endc
 
 .end

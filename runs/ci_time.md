@@ -135,3 +135,33 @@ minutes of wall time against 30 on 8 cores. On a 2-core machine it would take
 about 165 minutes, beyond CI's 120. The lower figure than the earlier runs
 comes from a quiet machine, not from a change to any bench. ci_time stays in
 signoff/pending.
+
+## Why 150 CPU-minutes is out of reach
+
+The locked rows fix the work that CI must do, and two of them alone cost more
+than 150 CPU-minutes on this machine. The retention row runs ten macro
+transients (five corners, two patterns), and the trim row 600 ngspice
+sessions (40 samples, five corners, three temperatures, one session each).
+
+A retention run at tt with pattern 0 spends about 900 s of CPU, 89% of it in
+the 6.3 us in which the clock runs for the write and the read. Those 126 clock
+edges take about 55 time points each, whatever the step cap, at about 4.7
+Newton iterations of all 3,350 devices a point, so the cost is set by the
+number of edges the rows need and not by the 10 us sleep. Longer steps in the
+quiet windows saved 11%, and a 20 ns cap lost a write and a read through
+step-control artefacts (runs/ci_time_attempts.md, third round), so the 2 ns
+cap stays where the clock runs. Ten runs take about 130 CPU-minutes (134.3 in
+the fifth run).
+
+A trim session loads about 2,000 kit devices with their own mismatch draws,
+and 4.7 s of its 15 s is spent loading the deck before any analysis (third
+round of the attempts). The 600 sessions take about 110 to 125 CPU-minutes
+(123.1 in the fifth run), of which about 47 are loading alone.
+
+Together these two rows need about 240 CPU-minutes before any other bench,
+build or test runs, so the 150 CPU-minutes and 30 minutes on 8 cores cannot be
+met while the rows stand as locked. The run is held instead to 360
+CPU-minutes, 80 minutes of wall time on 8 cores with five jobs, and 24 GB, and
+nothing added may push it past those. The best figure so far is the fifth
+run's, about 325 CPU-minutes and 68 minutes. ci_time stays in signoff/pending
+with this analysis.
