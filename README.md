@@ -122,7 +122,9 @@ Recorded runs outside CI write their output under runs/, failures included:
 `make line-codes` (line regulation at trim codes 0 and 15 on both rails),
 `make corner-crossings`, `make retention-glitch` (one retention run at tt with
 a 20 ns low pulse on SLEEP in RETAIN, judged by the rows of
-signoff/glitch/zebret.toml), `make trim-extremes`, `make array-check` and `make
+signoff/glitch/zebret.toml), `make standby-current` (supply current in RETAIN
+against standby at full rails, clock stopped and running, split by block,
+judged by the rows of signoff/standby/zebret.toml), `make trim-extremes`, `make array-check` and `make
 layout-png` (the pictures of the drawn leaves in doc/).
 
 The Python packages are listed in requirements.txt, and make installs them into
