@@ -37,13 +37,18 @@ set cursor 19.5
 # nulling resistor next to the pass gate, two stripes in series
 resistor xrz1 22.2 2 {cz gp} VSS
 
-# pass fingers flanked by the clamp copy and the replica
-set fingers [list [list xk1 1 {VSS knode} gp]]
+# replica, pass fingers, then the clamp
+# The clamp's devices sit together, because knode is pulled up by only a
+# quarter unit and must stay short to catch the gate after switch release.
+set fingers [list [list xr3 1 {VSS rep} rep] [list xr6 1 {VSS rep} rep]]
 for {set finger 1} {$finger <= 16} {incr finger} {
     lappend fingers [list xp$finger 1 {VSS vsl} gp]
 }
-lappend fingers [list xr3 1 {VSS rep} rep]
+lappend fingers [list xk1 1 {VSS knode} gp]
 group $n 4 0.15 VSS $fingers
+group $n 0.42 0.15 VSS {{xk7 1 {VSS knode} en_b}}
+group $nl 1 0.5 VSS {{xk6 1 {gp VDD} knode}}
+group $p 2 2 VDD {{xk2 4 {VDD {} {} {} knode} vbp}}
 
 # logic and switches
 group $n 0.42 0.15 VSS {
@@ -53,9 +58,7 @@ group $n 0.42 0.15 VSS {
     {xl8 1 {VSS pre} pre_b}
     {xc1 1 {VSS gp} en_b}
     {xr4 1 {gp rep} pre}
-    {xk11 1 {VSS knode} en_b}
 }
-group $nl 1 0.5 VSS {{xk10 1 {gp VDD} knode}}
 
 # OTA mirror, dummies at the ends
 group $nl 2 4 VSS {
@@ -77,12 +80,11 @@ group $pl 1 8 VDD {
     {di2 1 {VDD VDD} VDD}
 }
 
-# tail units, replica source and the clamp's sink of eight units in series
+# tail units and replica source
 group $p 2 2 VDD {
     {xt1 1 {VDD tsw} vbp}
     {xt2 1 {VDD tsw} vbp}
     {xr2 1 {rsrc rep} vbp}
-    {xk2 8 {VDD {} {} {} {} {} {} {} knode} vbp}
 }
 group $p 1 0.15 VDD {
     {xt3 1 {tsw tail} pre}

@@ -68,28 +68,26 @@ xc1  gp en_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=
 * minimum-current clamp
 * After switch release VSL rises from VSS on the bleed, and the saturated OTA
 * would park the gate at VSS, then slew it up through Cc once VSL arrives. The
-* clamp holds the pass at about 0.5 uA instead, near its operating gate
+* clamp holds the pass at about 1 uA instead, near its operating gate
 * voltage. In regulation the bleed keeps the pass above 2 uA and the clamp is
-* idle. The sink is eight units in series, because the kit's ss models of the
-* 1/8 um pfet give a negative Pclm.
+* idle. The sink is four units in series, because the kit's ss models of a
+* single long pfet give a negative Pclm. The clamp's devices are placed
+* together to keep knode short, because its 1/4-unit sink must slew it.
 xk1  knode gp    VSS  VSS  sky130_fd_pr__nfet_01v8     w=4    l=0.15 ad=1.16  as=1.16  pd=8.58 ps=8.58  $ copy of one pass finger
-xk2  ks1   vbp   VDD  VDD  sky130_fd_pr__pfet_01v8     w=2    l=2    ad=0.58  as=0.58  pd=4.58 ps=4.58  $ unit, eight in series for 1/8
-xk3  ks2   vbp   ks1  VDD  sky130_fd_pr__pfet_01v8     w=2    l=2    ad=0.58  as=0.58  pd=4.58 ps=4.58  $ unit, eight in series for 1/8
-xk4  ks3   vbp   ks2  VDD  sky130_fd_pr__pfet_01v8     w=2    l=2    ad=0.58  as=0.58  pd=4.58 ps=4.58  $ unit, eight in series for 1/8
-xk5  ks4   vbp   ks3  VDD  sky130_fd_pr__pfet_01v8     w=2    l=2    ad=0.58  as=0.58  pd=4.58 ps=4.58  $ unit, eight in series for 1/8
-xk6  ks5   vbp   ks4  VDD  sky130_fd_pr__pfet_01v8     w=2    l=2    ad=0.58  as=0.58  pd=4.58 ps=4.58  $ unit, eight in series for 1/8
-xk7  ks6   vbp   ks5  VDD  sky130_fd_pr__pfet_01v8     w=2    l=2    ad=0.58  as=0.58  pd=4.58 ps=4.58  $ unit, eight in series for 1/8
-xk8  ks7   vbp   ks6  VDD  sky130_fd_pr__pfet_01v8     w=2    l=2    ad=0.58  as=0.58  pd=4.58 ps=4.58  $ unit, eight in series for 1/8
-xk9  knode vbp   ks7  VDD  sky130_fd_pr__pfet_01v8     w=2    l=2    ad=0.58  as=0.58  pd=4.58 ps=4.58  $ unit, eight in series for 1/8
-xk10 VDD   knode gp   VSS  sky130_fd_pr__nfet_01v8_lvt w=1    l=0.5  ad=0.29  as=0.29  pd=2.58 ps=2.58  $ sources the tail
-xk11 knode en_b  VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ switch, clamp off when disabled
+xk2  ks1   vbp   VDD  VDD  sky130_fd_pr__pfet_01v8     w=2    l=2    ad=0.58  as=0.58  pd=4.58 ps=4.58  $ unit, four in series for 1/4
+xk3  ks2   vbp   ks1  VDD  sky130_fd_pr__pfet_01v8     w=2    l=2    ad=0.58  as=0.58  pd=4.58 ps=4.58  $ unit, four in series for 1/4
+xk4  ks3   vbp   ks2  VDD  sky130_fd_pr__pfet_01v8     w=2    l=2    ad=0.58  as=0.58  pd=4.58 ps=4.58  $ unit, four in series for 1/4
+xk5  knode vbp   ks3  VDD  sky130_fd_pr__pfet_01v8     w=2    l=2    ad=0.58  as=0.58  pd=4.58 ps=4.58  $ unit, four in series for 1/4
+xk6  VDD   knode gp   VSS  sky130_fd_pr__nfet_01v8_lvt w=1    l=0.5  ad=0.29  as=0.29  pd=2.58 ps=2.58  $ sources the tail
+xk7  knode en_b  VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ switch, clamp off when disabled
 
-* pre-bias replica, one pass finger at one unit
-xr1  rsrc pre_b VDD VDD sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58  $ switch
+* pre-bias replica, two pass fingers at one unit
+xr1  rsrc pre_b VDD  VDD sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58  $ switch
 xr2  rep  vbp   rsrc VDD sky130_fd_pr__pfet_01v8 w=2    l=2    ad=0.58  as=0.58  pd=4.58 ps=4.58  $ unit, 2 uA in the pass
-xr3  rep  rep   VSS VSS  sky130_fd_pr__nfet_01v8 w=4    l=0.15 ad=1.16  as=1.16  pd=8.58 ps=8.58  $ copy of one pass finger
-xr4  rep  pre   gp  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ switch
-xr5  rep  pre_b gp  VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ switch
+xr3  rep  rep   VSS  VSS sky130_fd_pr__nfet_01v8 w=4    l=0.15 ad=1.16  as=1.16  pd=8.58 ps=8.58  $ copy of one pass finger
+xr6  rep  rep   VSS  VSS sky130_fd_pr__nfet_01v8 w=4    l=0.15 ad=1.16  as=1.16  pd=8.58 ps=8.58  $ copy of one pass finger
+xr4  rep  pre   gp   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ switch
+xr5  rep  pre_b gp   VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ switch
 
 * pin resistor
 * The pin sees a test multiplexer or pad of 5 to 20 pF. About 100 kohm keeps
