@@ -29,7 +29,7 @@ xbuf3 b3_in VSS VSS VDD VDD bit3 sky130_fd_sc_hd__buf_2
 * ------------------------------------------------------------------------------
 * Block, loaded by the OTA input pairs' gates
 * ------------------------------------------------------------------------------
-xdut VDD VSS VREF VDD bit0 bit1 bit2 bit3 bit0 bit1 bit2 bit3 vref1 vref2 trim_ladder
+xdut VDD VSS VREF bit0 bit1 bit2 bit3 bit0 bit1 bit2 bit3 vref1 vref2 trim_ladder
 
 xota_1 ota_1 vref1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xota_2 ota_2 vref2 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -10,7 +10,7 @@
 
 xbias   VDD VSS reg_en vbn vbp bias_generator
 
-xladder VDD VSS VREF reg_en trim_sl0 trim_sl1 trim_sl2 trim_sl3
+xladder VDD VSS VREF trim_sl0 trim_sl1 trim_sl2 trim_sl3
 +       trim_vm0 trim_vm1 trim_vm2 trim_vm3 vref1 vref2 trim_ladder
 
 xfooter VDD VSS reg_en sw_on vbn vbp vref1 sense_vsl vsl vsl_pin footer_regulator

@@ -2,7 +2,7 @@
 * trim_ladder.spice    240-unit reference ladder and tap trees
 * ------------------------------------------------------------------------------
 
-.subckt trim_ladder VDD VSS VREF reg_en trim_sl0 trim_sl1 trim_sl2 trim_sl3 trim_vm0 trim_vm1 trim_vm2 trim_vm3 vref1 vref2
+.subckt trim_ladder VDD VSS VREF trim_sl0 trim_sl1 trim_sl2 trim_sl3 trim_vm0 trim_vm1 trim_vm2 trim_vm3 vref1 vref2
 
 * code inverters
 xip_sl0 trim_sl0_b trim_sl0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ logic, minimum
@@ -24,8 +24,12 @@ xin_vm3 trim_vm3_b trim_vm3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1
 
 * ladder, 240 units of 4 kohm
 * Every unit is the same 0.35 x 3.055 um res_high_po so that the taps are
-* exact ratios of VREF. Tap node tK sits K units above the foot.
-xr1   foot t1   VSS sky130_fd_pr__res_high_po_0p35 l=3.055
+* exact ratios of VREF. Tap node tK sits K units above VSS.
+* The ladder stays on while the regulators are disabled. A ladder cut at its
+* foot by reg_en needs 2.3 us at ss and -40 C to bring both taps within 1 mV,
+* because the tap filters recharge through up to 180 kohm, and the sequencer
+* releases the switches 1.6 us after reg_en.
+xr1   VSS  t1   VSS sky130_fd_pr__res_high_po_0p35 l=3.055
 xr2   t1   t2   VSS sky130_fd_pr__res_high_po_0p35 l=3.055
 xr3   t2   t3   VSS sky130_fd_pr__res_high_po_0p35 l=3.055
 xr4   t3   t4   VSS sky130_fd_pr__res_high_po_0p35 l=3.055
@@ -265,12 +269,6 @@ xr237 t236 t237 VSS sky130_fd_pr__res_high_po_0p35 l=3.055
 xr238 t237 t238 VSS sky130_fd_pr__res_high_po_0p35 l=3.055
 xr239 t238 t239 VSS sky130_fd_pr__res_high_po_0p35 l=3.055
 xr240 t239 VREF VSS sky130_fd_pr__res_high_po_0p35 l=3.055
-
-* ladder switch
-* The ladder is cut at its foot while the regulators are disabled. At 1.25 uA
-* the switch's on-resistance, under 200 ohm at ss and -40 C, moves vref1 by
-* less than 0.2 mV against the 5 mV trim step.
-xsw  foot reg_en VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ low on-resistance
 
 * end dummies
 xrd1 VSS  VSS  VSS sky130_fd_pr__res_high_po_0p35 l=3.055  $ dummy
