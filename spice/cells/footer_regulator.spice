@@ -70,9 +70,9 @@ xc1  gp en_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=
 * would park the gate at VSS, then slew it up through Cc once VSL arrives. The
 * clamp holds the pass at about 1 uA instead, near its operating gate
 * voltage. In regulation the bleed keeps the pass above 2 uA and the clamp is
-* idle. The sink is four units in series, because the kit's ss models of a
-* single long pfet give a negative Pclm. The clamp's devices are placed
-* together to keep knode short, because its 1/4-unit sink must slew it.
+* idle. The sink is four units in series, because the kit's ss models give a
+* single 1/4 or 2/8 um pfet a negative Pclm. The clamp's devices are placed
+* together to keep knode short, because its quarter-unit sink must slew it.
 xk1  knode gp    VSS  VSS  sky130_fd_pr__nfet_01v8     w=4    l=0.15 ad=1.16  as=1.16  pd=8.58 ps=8.58  $ copy of one pass finger
 xk2  ks1   vbp   VDD  VDD  sky130_fd_pr__pfet_01v8     w=2    l=2    ad=0.58  as=0.58  pd=4.58 ps=4.58  $ unit, four in series for 1/4
 xk3  ks2   vbp   ks1  VDD  sky130_fd_pr__pfet_01v8     w=2    l=2    ad=0.58  as=0.58  pd=4.58 ps=4.58  $ unit, four in series for 1/4
