@@ -40,7 +40,7 @@ resistor xrz1 22.2 2 {cz gp} VSS
 # replica, pass fingers, then the clamp
 # The clamp's devices sit together, because knode is pulled up by only a
 # quarter unit and must stay short to catch the gate after switch release.
-set fingers [list [list xr3 1 {VSS rep} rep] [list xr6 1 {VSS rep} rep]]
+set fingers [list [list xr3 1 {VSS rep} rep]]
 for {set finger 1} {$finger <= 16} {incr finger} {
     lappend fingers [list xp$finger 1 {VSS vsl} gp]
 }
