@@ -82,6 +82,8 @@ xk6  VDD   knode gp   VSS  sky130_fd_pr__nfet_01v8_lvt w=1    l=0.5  ad=0.29  as
 xk7  knode en_b  VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ switch, clamp off when disabled
 
 * pre-bias replica, one pass finger at one unit
+* The replica sets 4 uA in the pass, twice the bleed, because a two-finger
+* replica (2 uA) left 10 mV less bias after switch release at ss and -40 C.
 xr1  rsrc pre_b VDD  VDD sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58  $ switch
 xr2  rep  vbp   rsrc VDD sky130_fd_pr__pfet_01v8 w=2    l=2    ad=0.58  as=0.58  pd=4.58 ps=4.58  $ unit, 4 uA in the pass
 xr3  rep  rep   VSS  VSS sky130_fd_pr__nfet_01v8 w=4    l=0.15 ad=1.16  as=1.16  pd=8.58 ps=8.58  $ copy of one pass finger
