@@ -25,6 +25,10 @@ xin_vm3 trim_vm3_b trim_vm3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1
 * ladder, 240 units of 4 kohm
 * Every unit is the same 0.35 x 3.055 um res_high_po so that the taps are
 * exact ratios of VREF. Tap node tK sits K units above VSS.
+* The ladder stays on while the regulators are disabled. A ladder cut at its
+* foot by reg_en needs 2.3 us at ss and -40 C to bring both taps within 1 mV,
+* because the tap filters recharge through up to 180 kohm, and the sequencer
+* releases the switches 1.6 us after reg_en.
 xr1   VSS  t1   VSS sky130_fd_pr__res_high_po_0p35 l=3.055
 xr2   t1   t2   VSS sky130_fd_pr__res_high_po_0p35 l=3.055
 xr3   t2   t3   VSS sky130_fd_pr__res_high_po_0p35 l=3.055
