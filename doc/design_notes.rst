@@ -168,8 +168,8 @@ Header systematic offset.
 Footer drive at the fast hot corner.
    The eight-finger footer pass needed up to 0.61 V of gate drive for 45 uA at
    ff and 125 C, which took the OTA output device out of saturation. Sixteen
-   fingers lower the drive, and the replica copies two fingers so that the
-   pre-bias still sets 2 uA.
+   fingers lower the drive. The replica still copies one finger of sixteen at
+   one unit, so the pre-bias sets 4 uA in the pass (see section 4).
 
 Isolated pins cut the last write of a row.
    With the pin isolation driven straight from iso, iso rose just after the
