@@ -9,8 +9,6 @@
 .subckt header_regulator VDD VSS reg_en sw_on vbn vbp vref2 sense_vm vm vm_pin
 
 * enable and pre-bias logic
-xl1 en_b  reg_en VDD  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ logic, minimum
-xl2 en_b  reg_en VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ logic, minimum
 xl3 pre_b reg_en VDD  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ logic, minimum
 xl4 pre_b sw_on  VDD  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ logic, minimum
 xl5 pre_b reg_en nand VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ logic, minimum
@@ -50,10 +48,13 @@ xp8  vm gp VDD VDD sky130_fd_pr__pfet_01v8 w=4.5 l=0.25 ad=1.305 as=1.305 pd=9.5
 
 * Miller compensation
 * The pin resistor and the bleed load the rail, so the pass stage gains only
-* about 2 near crossover and the Miller multiplication is weak. Cc is cut to
-* about 0.55 pF to hold 2 MHz at ss and -40 C, and slew is then 2 V/us.
-xrz1 gp  cz  VSS sky130_fd_pr__res_high_po_0p35 l=71.4  $ 80 kohm, above 1/gm2 at 2 uA
-xcc1 cz  vm      sky130_fd_pr__cap_mim_m3_1 w=16 l=16  $ 2 MHz at ss and -40 C
+* about 2 near crossover and the Miller multiplication is weak. On the bleed
+* alone the pass pole sits near crossover, and the zero of Rz and Cc must sit
+* below it. Above the zero the loop gain flattens at about gm1*Rz/2, so at
+* full load a larger Rz costs gain margin at ss and -40 C. Cc is raised
+* instead, which lowers crossover on the bleed and leaves that plateau alone.
+xrz1 gp  cz  VSS sky130_fd_pr__res_high_po_0p35 l=92    $ 97 kohm at tt, zero below the bleed-only pass pole
+xcc1 cz  vm      sky130_fd_pr__cap_mim_m3_1 w=21.4 l=16  $ 0.7 pF, 2 MHz on the bleed at ff
 
 * disable clamp
 xc1  gp reg_en VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ switch
