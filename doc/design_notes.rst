@@ -316,3 +316,66 @@ Word lines lost under longer retention steps.
    a race between it and the address at the decoder) was not traced further.
    The bench keeps its 2 ns cap (runs/ci_time_attempts.md, retention attempts
    7 to 11).
+
+4 Header margin, footer clamp and retention cost
+================================================
+
+The header met its phase-margin row only at the bench's most favourable load.
+   The stability bench loaded both pins with 20 pF and the VM rail with its
+   strap estimate alone, where the pin comment states 5 to 20 pF and the
+   array's n-well under the pull-ups sits on VM. With the n-well estimate
+   (0.3 pF, from about 2,400 um^2 of well at the kit's 120 aF/um^2) and the
+   pin at 5 pF the extracted header had 47.5 degrees at ff and 125 C on the
+   bleed alone. The bench now runs its AC at both pin loads and keeps the
+   worse margin of each loop, and prints each loop's gain margin. The header
+   was repaired by a larger nulling resistor (about 97 kohm at tt in place of
+   75 kohm), a larger Miller capacitor (0.7 pF in place of 0.54 pF), gp drawn
+   short with every device on it beside the resistor, the unused en_b
+   inverter removed, and the channel tracks ordered so that logic runs away
+   from gp and nd. gp's extracted capacitance fell from 67.9 to 44.9 fF
+   (runs/header_margin_attempts.md).
+
+A larger nulling resistor alone costs gain margin at full load.
+   Above the zero the loop gain flattens at about gm1 Rz / 2, and at 20 uA of
+   load that plateau sits a few dB below unity, so a resistor that buys the
+   bleed-only margin took the gain margin at ss, -40 C and high resistance
+   from 14.2 to about 8 dB in scratch runs. The Miller capacitor was raised
+   with the resistor instead, which lowers the bleed-only crossover without
+   raising the plateau (11.4 dB at ss with 20 uA after the repair).
+
+The footer clamp node was drawn across the row.
+   xk1, the clamp follower and the 1/8-unit sink sat at three places in the
+   row, so knode carried 60.5 fF (24.7 fF to gp) and its 31 nA sink slewed it
+   slowly after switch release. The clamp's devices now sit together at the
+   end of the pass fingers and the sink is a quarter unit (four 2/2 um units
+   in series, because a single 1/4 or 2/8 um pfet has a negative Pclm in the
+   kit's ss models). knode carries 15.5 fF, and the least bias after switch
+   release at ss rose from 721.0 to 731.3 mV (runs/footer_clamp.md).
+
+The footer pre-bias set 4 uA where its comment said 2 uA.
+   The replica copies one pass finger of sixteen at one 250 nA unit. A
+   two-finger replica (2 uA) was drawn and run, and left 10 mV less bias after
+   switch release at ss and -40 C (731.3 against 741.2 mV), so the one-finger
+   replica is kept and the comment says 4 uA.
+
+The trim ladder stays on while the regulators are disabled.
+   A ladder cut at its foot by reg_en draws under 1 nA from VREF when off,
+   but its taps need 2.3 us at ss, -40 C and high resistance to come within
+   1 mV after reg_en rises, because the 1 pF tap filters recharge through up
+   to 180 kohm, and the sequencer releases the switches 1.6 us after reg_en.
+   A cut in the middle of the ladder settled in 1.4 us, still too close to
+   the window. The ladder therefore draws its 1.2 to 1.3 uA from VREF in every
+   mode (runs/ladder_disable_trial.txt).
+
+The stability operating point failed at two crossings.
+   ngspice's transient operating point runs no DC iteration first, so every
+   transistor charge starts at zero bias while the listed nodes start at
+   their initial conditions, and its first step is a ten-thousandth of its
+   length. Over 8 us that first step of 0.8 ns met a singular matrix at vm at
+   sf, -40 C and 1.62 V and at ff with high passives, and every retry at a
+   shorter step failed the same way. A 16 us start in steps of up to 200 ns
+   begins with a 1.6 ns step and converged at every sign-off corner and at
+   both crossings with no cell unresolved, with no solver option changed
+   (runs/stability_op_start.md). A start that ramps the supply was tried and
+   left all 256 cells unresolved, because the ramp discards the written
+   state.
