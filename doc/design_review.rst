@@ -155,8 +155,10 @@ in this change.
      - medium
      - about 100 kohm of res_high_po in series with each pin inside the
        regulator cell
-     - stability bench loads both pins with 20 pF (covered, both margins
-       86 degrees or more at every corner)
+     - stability bench runs its AC with both pins at 20 pF and again at
+       5 pF, with the array's estimated n-well and strap loads on the rails,
+       and keeps the worse margin of each loop (covered; see DC-1 for the
+       figures)
 
 3 Findings of the first-cut review
 ==================================
@@ -311,3 +313,90 @@ with the run that made them.
      - medium
      - pending key xschem_leaves
      - open, listed in signoff/pending
+
+5 Findings of the drawn-core review
+===================================
+
+The drawn core was read again with a clean-clone run, the retention rails of
+every corner, one reader over the whole as-built circuit, and measurement runs
+of the header loop and of the retention transient's cost. Each finding below
+names its fix and the row, test or recorded run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, status
+   * - DC-1
+     - Header phase margin 48.97 degrees at ff, 1.98 V, 125 C on the bleed
+       alone with the VM pin at 5 pF and 0.2 pF more on the rail, inside the
+       stated 5 to 20 pF pin range; the bench ran 20 pF only and carried no
+       n-well load
+     - high
+     - stability bench runs both pin loads and keeps the worse margin, and
+       prints gain margins; 0.3 pF n-well estimate on VM in bitcell_array;
+       nulling resistor about 97 kohm, Miller capacitor 0.7 pF, gp drawn
+       short (67.9 to 44.9 fF extracted)
+     - header_phase_margin and footer_phase_margin at every corner and both
+       loads (covered; header 64.0 degrees or more, runs/header_margin_attempts.md
+       and the sign-off run in runs/signoff_zebret.md)
+   * - DC-2
+     - Footer clamp node drawn across the row, 60.5 fF, slow at ss and -40 C
+     - low
+     - clamp devices placed together, quarter-unit sink; knode 15.5 fF
+     - wake_entry_bias at ss (covered, 741.2 mV on the leaf runs,
+       runs/footer_clamp.md)
+   * - DC-3
+     - Footer pre-bias sets 4 uA where its comment says 2 uA
+     - low
+     - both tried; one-finger replica kept (4 uA, 10 mV more entry bias at
+       ss), comment and notes made true
+     - runs/footer_clamp.md (covered)
+   * - DC-4
+     - Unused en_b and tracks ordered by name beside gp and nd in the header
+     - low
+     - en_b removed; the header orders its tracks (gp next to quiet nets,
+       logic outside)
+     - header_regulator configuration, DRC and LVS (covered)
+   * - DC-5
+     - Review rows and layout pictures that no longer hold
+     - low
+     - second review's pin-load row rewritten from the current bench; layout
+       pictures regenerated after the layout changes
+     - read at the next review
+   * - DC-6
+     - Stability at two crossings never run after the solver setting was
+       reverted; the operating point met a singular matrix at vm there
+     - medium
+     - operating-point transient of 16 us in steps of up to 200 ns (a 1.6 ns
+       first step), no solver option
+     - runs/stability_op_start.md and runs/corner_crossings.md (covered at
+       every sign-off corner and the six crossings)
+   * - DC-7
+     - The bias moves 26 mV on a 1 us supply edge at ss
+     - medium
+     - no limit missed; the retention bench prints the plateaus and the
+       least and most bias on the edges at every corner, for the datasheet
+     - retention bench figures plateau_high_mv, edge_min_mv, edge_dip_mv,
+       edge_rise_mv in every CI run (covered)
+   * - DC-8
+     - Retention draws more than standby at full rails over the whole range,
+       and no document says so
+     - high
+     - make standby-current: both modes, clock stopped and running, at tt,
+       tt at 85 C and ff, split by block; the ladder stays on with the
+       regulators off for a written reason (its taps need 2.3 us at ss, the
+       switches release 1.6 us after reg_en)
+     - runs/standby_current.md and the README (covered)
+   * - DC-9
+     - The locked retention and trim rows alone need about 240 CPU-minutes
+       against the 150 of the plan
+     - medium
+     - none that keeps the rows; the analysis stands in runs/ci_time.md and
+       in the ci_time reason of signoff/pending, and the run is held to 360
+       CPU-minutes and 80 minutes on 8 cores
+     - runs/ci_time.md (open in signoff/pending)
