@@ -35,10 +35,13 @@ iextra vm vsl dc {iload}
 * Gmin stepping can end at the unstable middle of the written cells, and
 * source stepping fails at ss, so the operating point is taken by a transient
 * from the written state. The cell count below shows which state it found.
-* From the initial conditions of the rails, 8 us in steps of up to 100 ns
-* give the phase margins of a 30 us settle within 0.2 degrees at tt.
+* The transient starts every transistor charge at zero bias and the listed
+* nodes at their initial conditions, and its first step is a ten-thousandth
+* of its length. Over 8 us that first step of 0.8 ns drew enough displacement
+* current to leave a singular matrix at vm (sf, -40 C, 1.62 V and ff, 125 C,
+* 1.98 V with high passives), so the run is 16 us in steps of up to 200 ns.
 option gminsteps=0 srcsteps=0
-optran 1 0 0 100n 8u 0
+optran 1 0 0 200n 16u 0
 op
 let footer_ota_out_v  = v(xreg.xfooter.gp)
 let footer_pass_vds_v = v(vsl)
