@@ -73,8 +73,8 @@ xr rd rg rs rb sky130_fd_pr__nfet_01v8_lvt w={w} l={l} ad={0.29*w} as={0.29*w}
 xprobe_hdr_t1  xreg.xheader.tsw  xreg.vbn          VSS               VSS  probe_nfet_01v8     w=2 l=2
 xprobe_hdr_i1  xreg.xheader.nd   sense_vm          xreg.xheader.tail VSS  probe_nfet_01v8     w=16 l=1
 xprobe_hdr_i2  xreg.xheader.gp   xreg.vref2        xreg.xheader.tail VSS  probe_nfet_01v8     w=16 l=1
-xprobe_hdr_m1  xreg.xheader.nd   xreg.xheader.nd   VDD               VDD  probe_pfet_01v8_lvt w=16 l=8
-xprobe_hdr_m2  xreg.xheader.gp   xreg.xheader.nd   VDD               VDD  probe_pfet_01v8_lvt w=16 l=8
+xprobe_hdr_m1  xreg.xheader.nd   xreg.xheader.nd   VDD               VDD  probe_pfet_01v8_lvt w=16 l=4
+xprobe_hdr_m2  xreg.xheader.gp   xreg.xheader.nd   VDD               VDD  probe_pfet_01v8_lvt w=16 l=4
 xprobe_hdr_p1  vm                xreg.xheader.gp   VDD               VDD  probe_pfet_01v8     w=4.5 l=0.25
 
 * footer

@@ -52,9 +52,11 @@ lappend fingers [list xr3 1 {VDD rep} rep]
 group $p 4.5 0.25 VDD $fingers
 
 # clamp switch, disable clamp and replica switches
-group $p 0.42 0.15 VDD {{xk4 1 {VDD knode} reg_en}}
-group $p 0.42 0.5 VDD {{xc1 1 {VDD gp} reg_en}}
-group $p 0.42 0.15 VDD {{xr5 1 {gp rep} pre_b}}
+group $p 0.42 0.15 VDD {
+    {xk4 1 {VDD knode} reg_en}
+    {xc1 1 {VDD gp} reg_en}
+    {xr5 1 {gp rep} pre_b}
+}
 group $n 0.42 0.15 VSS {{xr4 1 {gp rep} pre}}
 
 # clamp pull-down in its own well, tied to its source, and the clamp sink
@@ -72,7 +74,7 @@ group $n 8 1 VSS {
 }
 
 # OTA mirror, dummies at the ends
-group $pl 8 8 VDD {
+group $pl 8 4 VDD {
     {dm1 1 {VDD VDD} VDD}
     {xm1a 1 {VDD nd} nd}
     {xm2a 1 {VDD gp} nd}

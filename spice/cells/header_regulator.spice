@@ -31,8 +31,8 @@ xt7  tail pre_b tsw VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 * A pfet_01v8 diode would need about 1.1 V and starve the pair at 1.62 V.
 xi1  nd   sense_vm tail VSS sky130_fd_pr__nfet_01v8     w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ weak inversion, gm for 2 MHz
 xi2  gp   vref2    tail VSS sky130_fd_pr__nfet_01v8     w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ weak inversion, gm for 2 MHz
-xm1  nd   nd       VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ long, low VDS offset at 125 C
-xm2  gp   nd       VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ long, low VDS offset at 125 C
+xm1  nd   nd       VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ long, low systematic offset
+xm2  gp   nd       VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ long, low systematic offset
 
 * pass device, eight fingers
 * L = 0.25 um, because at 0.15 um the pass leaks about 2.3 uA at ff, 125 C and
@@ -57,7 +57,7 @@ xrz1 gp  cz  VSS sky130_fd_pr__res_high_po_0p35 l=92    $ 97 kohm at tt, zero be
 xcc1 cz  vm      sky130_fd_pr__cap_mim_m3_1 w=21.4 l=16  $ 0.7 pF, 2 MHz on the bleed at ff
 
 * disable clamp
-xc1  gp reg_en VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5  ad=0.122 as=0.122 pd=1.42 ps=1.42  $ long, 9 nA off at 0.15 um offsets VM
+xc1  gp reg_en VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ switch
 
 * minimum-current clamp
 * After switch release VM falls from VDD on the bleed, and the saturated OTA
