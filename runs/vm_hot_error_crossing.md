@@ -35,6 +35,7 @@ tap. The error is an offset, not a lack of gain.
 | 2 | disable clamp xc1 lengthened from 0.15 to 0.5 um, same method | 3.48 mV | as attempt 1 |
 | 3 | mirror lengthened from 4 to 8 um (all four halves), same method | 2.24 mV | as attempt 1 |
 | 4 | attempts 2 and 3 together | 1.65 mV; the header phase margin at the ff_hot_low crossing (ff, 1.62 V, 125 C, no added load) falls from 57.7 to 52.6 degrees and its unity-gain frequency from 2.07 to 1.68 MHz | as attempt 1, and the crossing's stability deck with the same netlist change |
+| 5 | attempt 4 drawn in the product: mirror xm1a, xm1b, xm2a, xm2b and dummies dm1, dm2 at 8/8 um a finger, xc1 at 0.42/0.5 um in a ring of its own, in the schematic and layout/header_regulator.tcl, and the mirror replicas in benches/regulators_op.sp | 1.64 mV at the crossing, 1.19 mV at ff and 125 C; header phase margin 56.98 degrees at ff, below 60 | commit 8960f29, see below |
 
 Attempts 2 to 4 change only the extracted netlist, not the drawn layout. The
 longer mirror lowers the pole at nd by about as much as it cuts the offset,
@@ -42,3 +43,43 @@ and the header's phase margin is 53.1 degrees at ff in CI against 50, so the
 mirror cannot simply be lengthened. The disable clamp alone is not enough.
 No change is in the product yet, and the case stands under corner_crossings
 in signoff/pending.
+
+## Attempt 5 in the drawn header
+
+Attempt 4 was drawn in the header leaf on commit 8960f29. The mirror group
+keeps W = 8 um a finger and its order (dm1, xm1a, xm2a, xm2b, xm1b, dm2), and
+xc1 moved out of the shared switch ring into one of its own between xk4 and
+xr5, so the gp tracks and the track order are unchanged.
+`signoff run signoff/header_regulator.toml` ended in SIGNOFF PASS (area
+8262.2 um2). The line runs below used `signoff sim signoff/crossings/zebret.toml
+line --corner fs_hot_high --at temp=125` and `signoff sim signoff/zebret.toml
+line --corner ff --at temp=125`, the baseline on commit 4d5f537, all on
+2026-12-24.
+
+| Run | Baseline (4d5f537) | Attempt 5 (8960f29) |
+|---|---|---|
+| vm_error_uv, fs_hot_high at 125 C | 4084.3 uV | 1635.1 uV |
+| vm_hot_error, ff at 125 C | 2692.1 uV | 1189.0 uV |
+| vsl_error_uv, fs_hot_high at 125 C | 1036.0 uV | 1043.5 uV |
+
+The phase margins below are from `signoff sim signoff/zebret.toml stability
+--corner tt,ss,ff,sf,fs -j 3` on commit 8960f29, the worse of the 5 and
+20 pF pin loads.
+
+| Corner | Header, bleed only | Header, 20 uA | Footer, bleed only | Footer, 20 uA |
+|---|---|---|---|---|
+| tt | 63.53 deg | 109.18 deg | 75.21 deg | 85.12 deg |
+| ss | 75.78 deg | 114.52 deg | 77.84 deg | 85.54 deg |
+| ff | 56.98 deg | 102.66 deg | 72.02 deg | 84.11 deg |
+| sf | 61.91 deg | 108.18 deg | 72.57 deg | 85.18 deg |
+| fs | 68.58 deg | 109.97 deg | 77.01 deg | 84.60 deg |
+
+Every run settled with no unresolved cell. The header margin on the bleed
+falls by 7 to 9 degrees from the figures of runs/header_margin_attempts.md
+(64.04 at ff, 71.46 at tt), and the header unity-gain frequency at ff from
+2.30 to 1.83 MHz, because the longer mirror lowers the pole at nd. The ff
+margin of 56.98 degrees meets the row's 50 but not the 60 degrees this
+change had to keep, so the circuit change was reverted on commit 4fed601 and
+the header is drawn as before. The outputs of these runs are in
+runs/vm_hot_error_attempt5.txt.
+
