@@ -66,18 +66,22 @@ The phase margins below are from `signoff sim signoff/zebret.toml stability
 --corner tt,ss,ff,sf,fs -j 3` on commit 8960f29, the worse of the 5 and
 20 pF pin loads.
 
-| Corner | Header, bleed only | Header, 20 uA | Footer, bleed only | Footer, 20 uA |
-|---|---|---|---|---|
-| tt | 63.53 deg | 109.18 deg | 75.21 deg | 85.12 deg |
-| ss | 75.78 deg | 114.52 deg | 77.84 deg | 85.54 deg |
-| ff | 56.98 deg | 102.66 deg | 72.02 deg | 84.11 deg |
-| sf | 61.91 deg | 108.18 deg | 72.57 deg | 85.18 deg |
-| fs | 68.58 deg | 109.97 deg | 77.01 deg | 84.60 deg |
+The baseline was the same command on the reverted tree (commit 4fed601,
+whose circuit equals that of 4d5f537), run after the revert on the same day.
+
+| Corner | Header, bleed only | Header, 20 uA | Footer, bleed only | Footer, 20 uA | Header, bleed only, baseline | Header, 20 uA, baseline |
+|---|---|---|---|---|---|---|
+| tt | 63.53 deg | 109.18 deg | 75.21 deg | 85.12 deg | 72.05 deg | 114.68 deg |
+| ss | 75.78 deg | 114.52 deg | 77.84 deg | 85.54 deg | 84.57 deg | 123.15 deg |
+| ff | 56.98 deg | 102.66 deg | 72.02 deg | 84.11 deg | 64.00 deg | 106.95 deg |
+| sf | 61.91 deg | 108.18 deg | 72.57 deg | 85.18 deg | 70.32 deg | 111.86 deg |
+| fs | 68.58 deg | 109.97 deg | 77.01 deg | 84.60 deg | 75.78 deg | 117.06 deg |
+
+The baseline footer margins are 72.01 to 85.53 degrees.
 
 Every run settled with no unresolved cell. The header margin on the bleed
-falls by 7 to 9 degrees from the figures of runs/header_margin_attempts.md
-(64.04 at ff, 71.46 at tt), and the header unity-gain frequency at ff from
-2.30 to 1.83 MHz, because the longer mirror lowers the pole at nd. The ff
+falls by 7 to 9 degrees from the baseline, and the header unity-gain
+frequency at ff from 2.30 to 1.83 MHz, because the longer mirror lowers the pole at nd. The ff
 margin of 56.98 degrees meets the row's 50 but not the 60 degrees this
 change had to keep, so the circuit change was reverted on commit 4fed601 and
 the header is drawn as before. The outputs of these runs are in
