@@ -1,3 +1,65 @@
+# Corner crossings
+
+The stability bench was run at the six crossings on the final regulators
+(commit 782d8e5 has the same circuits and benches as 5d7a570, on which the
+first command started; the records differ only in docs and runs). The first
+command was stopped at 21:16 UTC on 2026-12-24, with two of its twelve runs
+unfinished, because the machine ran out of memory beside the clean-clone CI
+run; its ten finished runs are read from their logs below, and the two
+unfinished runs were made again by the second command. The phase margin is
+the worse of the 5 and 20 pF pin loads.
+
+$ signoff sim -j 2 signoff/crossings/zebret.toml stability --corner ss_cold_low,ff_hot_low,sf_cold_low,fs_hot_high,ff_rc_high,ss_rc_low --out /tmp/runs/cross_stab
+
+| Crossing | iload | Unresolved cells | VM | VSL | Header PM | Footer PM | Header GM | Footer GM |
+|---|---|---|---|---|---|---|---|---|
+| ff_hot_low | 0 | 0 | 1.0961 V | 0.2999 V | 68.93 deg | 73.28 deg | 32.0 dB | 31.8 dB |
+| ff_hot_low | 2e-05 | 0 | 1.0942 V | 0.3029 V | 112.37 deg | 85.30 deg | 16.1 dB | 32.5 dB |
+| ff_rc_high | 0 | 0 | 1.0962 V | 0.3001 V | 72.71 deg | 74.10 deg | 31.3 dB | 33.7 dB |
+| ff_rc_high | 2e-05 | stopped unfinished | | | | | | |
+| fs_hot_high | 0 | 0 | 1.0951 V | 0.3006 V | 67.93 deg | 72.46 deg | 31.1 dB | 31.0 dB |
+| fs_hot_high | 2e-05 | 0 | 1.0934 V | 0.3042 V | 111.14 deg | 84.96 deg | 15.4 dB | 32.7 dB |
+| sf_cold_low | 0 | 0 | 1.0961 V | 0.3016 V | 86.06 deg | 77.25 deg | 26.6 dB | 38.4 dB |
+| sf_cold_low | 2e-05 | 256 | 1.0912 V | 0.3030 V | 123.53 deg | 85.30 deg | 15.7 dB | 38.4 dB |
+| ss_cold_low | 0 | 0 | 1.0962 V | 0.3020 V | 81.19 deg | 76.78 deg | 26.5 dB | 38.1 dB |
+| ss_cold_low | 2e-05 | 0 | 1.0952 V | 0.3038 V | 119.35 deg | 84.57 deg | 10.9 dB | 39.4 dB |
+| ss_rc_low | 0 | 0 | 1.0960 V | 0.3020 V | 77.66 deg | 75.57 deg | 26.9 dB | 36.3 dB |
+| ss_rc_low | 2e-05 | stopped unfinished | | | | | | |
+
+# commit: 782d8e5 with uncommitted changes
+# host: 8 cores
+$ signoff sim -j 1 signoff/crossings/zebret.toml stability --corner ff_rc_high,ss_rc_low --at iload=2e-5 --out /tmp/runs/cross_stab2
+stability ff_rc_high iload=2e-05: ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 6 more; see /tmp/runs/cross_stab2/spec/stability/ff_rc_high_iload_2e-05/run.log
+stability ss_rc_low iload=2e-05: footer_ota_out_v=0.69557, footer_pass_vds_v=0.30337, header_ota_out_v=0.54685, header_pass_vds_v=0.52525, vm_v=1.0947, vsl_v=0.30337, unresolved_cells=0, footer_ugf_20p=4.669e+05, footer_phase_20p=-96.103, header_ugf_20p=6.5304e+06, header_phase_20p=-64.667, footer_ugf_5p=4.7081e+05, footer_phase_5p=-96.577, header_ugf_5p=6.5332e+06, header_phase_5p=-64.755, footer_pm_deg=83.423, header_pm_deg=115.25, footer_gm_db=38.434, header_gm_db=12.025, footer_pm_20p_deg=83.897, footer_pm_5p_deg=83.423, header_pm_20p_deg=115.33, header_pm_5p_deg=115.25, footer_ugf_mhz=0.4669, header_ugf_mhz=6.5304, header_ugf_5p_mhz=6.5332
+row footer_phase_margin, not measured: 1 of 2 runs gave no value: at ff_rc_high iload=2e-05, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 6 more; see /tmp/runs/cross_stab2/spec/stability/ff_rc_high_iload_2e-05/run.log
+row header_phase_margin, not measured: 1 of 2 runs gave no value: at ff_rc_high iload=2e-05, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 6 more; see /tmp/runs/cross_stab2/spec/stability/ff_rc_high_iload_2e-05/run.log
+row stability_array_written, not measured: 1 of 2 runs gave no value: at ff_rc_high iload=2e-05, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 6 more; see /tmp/runs/cross_stab2/spec/stability/ff_rc_high_iload_2e-05/run.log
+Not a sign-off. Schematic of sky130_fd_sc_hd__buf_2, sleep_switches, bitcell, precharge; runs in /tmp/runs/cross_stab2/spec
+# exit status 1, 1112 s wall
+
+The "with uncommitted changes" on the commit line above comes from the
+record script, whose check of the tree fails for a record written outside
+the repository; the tree was at 782d8e5 with only runs/standby_current.md
+being written. The ss_rc_low run at 20 uA gave header 115.25 deg, footer
+83.42 deg, header gain margin 12.0 dB, footer 38.4 dB, no unresolved cell.
+
+In all, both phase margins were measured at every crossing and load but two:
+at sf_cold_low with 20 uA the operating-point transient settled with all 256
+cells unresolved, so its margins do not count, and at ff_rc_high with 20 uA
+the operating-point transient failed. Every measured case meets 50 degrees;
+the header's least is 67.93 deg (fs_hot_high, bleed only) and the footer's
+72.46 deg (the same case).
+
+The ff_rc_high run at 20 uA was stopped after its operating-point transient
+had failed (timestep too small) and the analyses after it only repeated the
+failure; the row verdicts above count it as not measured.
+
+## Earlier record, startup, line, snm and array_rw
+
+The benches below were last run at the crossings on commit c9f78ae, before
+the header and footer repairs of the drawn core, and were not run again on
+the final regulators.
+
 # corner_crossings.md written by scripts/record_run.sh on 2026-12-24
 # commit: c9f78ae
 # host: 8 cores
