@@ -109,6 +109,49 @@ The sequencer's tests pass on the RTL (237 checks) and on the Yosys netlist
 each end in SIGNOFF PASS in their own configuration, and the planted layout
 fault kick_via_missing is caught by LVS (runs/signoff_zebret.md).
 
+### Standby against retention
+
+Retention draws more current than standby at full rails everywhere in the
+specified range for this 256-bit bank. The table below gives the macro's
+current from VDD and VREF together in RETAIN and with SLEEP held low
+(switches closed, regulators off, inputs driven low), with the clock stopped
+and running at 10 MHz. Every figure is from `make standby-current`
+(runs/standby_current.md, commit 1e5ecf1, the same regulators and array as
+the final commit), on the extracted regulators and the array's netlist.
+
+| Point | Standby, clock stopped | Retention, clock stopped | Standby, 10 MHz | Retention, 10 MHz |
+|---|---|---|---|---|
+| tt, 27 C, 1.80 V | 1.25 uA | 5.35 uA | 4.90 uA | 6.54 uA |
+| tt, 85 C, 1.80 V | 1.24 uA | 5.59 uA | 5.06 uA | 6.87 uA |
+| ff, 125 C, 1.98 V | 2.51 uA | 7.63 uA | 7.51 uA | 9.44 uA |
+
+The retention current with the clock stopped splits by block as follows. The
+header figure is its own bias (OTA, clamp and logic) with the VM rail current
+taken off, and the periphery figure includes the open header switch's leakage.
+
+| Block | tt, 27 C | tt, 85 C | ff, 125 C |
+|---|---|---|---|
+| bleed | 1.98 uA | 1.92 uA | 2.12 uA |
+| header OTA and clamp | 1.29 uA | 1.47 uA | 1.79 uA |
+| trim ladder, from VREF | 1.25 uA | 1.21 uA | 1.34 uA |
+| bias generator | 0.56 uA | 0.62 uA | 0.81 uA |
+| footer OTA and clamp | 0.27 uA | 0.34 uA | 0.47 uA |
+| periphery | 3.5 nA | 22.7 nA | 1.01 uA |
+| cells on VM | 2.8 nA | 4.2 nA | 22 nA |
+| sequencer | 0.7 nA | 1.0 nA | 46 nA |
+
+The loops' own bias (bleed, both OTAs and the bias generator, about 4.1 to
+5.2 uA) is what retention adds, while the 256 cells leak only about 2 to 52 nA at
+full rails, and the periphery stays on VDD in both modes. Per bank, retention
+saves the difference between the cells at full rails and at the retention
+bias: nothing at tt and 27 C (the array side draws 0.7 nA more in RETAIN),
+about 0.7 nA at 85 C and about 30 nA at ff and 125 C. One pair of regulators
+would therefore have to serve about 170 such banks at ff and 125 C, and
+about 6,000 at tt and 85 C, before retention saved current. The trim ladder
+draws its VREF current in every mode, because a ladder switched off with the
+regulators needs 2.3 us at ss and -40 C to settle its taps, against the
+1.6 us from reg_en to switch release (runs/ladder_disable_trial.txt).
+
 ## 4 Use
 
 Two commands serve the project.
