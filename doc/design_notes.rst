@@ -379,3 +379,32 @@ The stability operating point failed at two crossings.
    (runs/stability_op_start.md). A start that ramps the supply was tried and
    left all 256 cells unresolved, because the ramp discards the written
    state.
+
+The 16 us start still loses two crossings at full load.
+   On the final regulators the stability start converged at every sign-off
+   corner and at every crossing with the bleed alone, but at sf, -40 C and
+   1.62 V with 20 uA it settled with all 256 cells unresolved (rails at
+   1.091 and 0.303 V), and at ff with high passives and 20 uA it failed with
+   too small a time step. Both cases had converged on the header before its
+   repair, so the start depends on the loop it settles. A start that does not
+   is not found yet (runs/corner_crossings.md).
+
+A failed operating point can print a cell count of zero.
+   The count of unresolved cells adds nothing when the storage-node vectors
+   are missing, so a run whose operating point failed prints 0 beside its
+   Error lines. Such a run is void, because its Error lines void it and its
+   margins are not measured, but the count alone must not be read as a
+   resolved array.
+
+Retention costs more than standby in this bank.
+   The loops' own bias (bleed, both OTAs and the bias generator, 4.1 to
+   5.2 uA) is far above what the 256 cells save at the retention bias (at most
+   about 30 nA at ff and 125 C), so retention draws more than standby at full
+   rails at every point of the range (runs/standby_current.md). The design
+   pays for the bias only when one pair of loops serves many banks.
+
+The VM offset at the fs, 125 C, 1.98 V crossing stays.
+   A mirror of 8 um length and a disable clamp of 0.5 um length, drawn, cut
+   the offset from 4.08 to 1.64 mV, but the longer mirror lowers the pole at
+   nd and took the header margin at ff from 64.0 to 57.0 degrees, so the
+   change was reverted (runs/vm_hot_error_crossing.md, attempt 5).
