@@ -165,3 +165,38 @@ CPU-minutes, 80 minutes of wall time on 8 cores with five jobs, and 24 GB, and
 nothing added may push it past those. The best figure so far is the fifth
 run's, about 325 CPU-minutes and 68 minutes. ci_time stays in signoff/pending
 with this analysis.
+
+## Sixth run
+
+A sixth clean-clone run, of commit 782d8e5 (the drawn-core repairs), ran
+from 21:11 to 22:21 UTC on 2026-12-24 with five jobs and exited 2 with
+SIGNOFF FAIL, because the out-of-memory killer ended four of its ten
+retention runs (tt with both patterns, ss and ff with pattern 1) at about
+21:15, when a standby record, crossing stability runs and four helpers'
+simulations shared the machine (runs/signoff_zebret.md, sixth run). By the
+same measure its benches took the times below; the retention figure holds
+six whole runs and four cut short.
+
+| Bench | Runs | CPU minutes | Longest run, minutes |
+|---|---|---|---|
+| trim | 600 | 126.2 | 0.4 |
+| retention | 10 | 108.9 | 19.8 |
+| stability | 10 | 32.0 | 4.4 |
+| sleep | 2 | 15.9 | 8.0 |
+| wake | 1 | 8.4 | 8.4 |
+| line | 15 | 7.9 | 0.7 |
+| startup | 10 | 5.7 | 0.9 |
+| array_rw | 1 | 5.7 | 5.7 |
+| regulators_op | 20 | 5.2 | 0.4 |
+| snm | 800 | 3.9 | 0.0 |
+| all benches | 1469 | 319.6 | |
+
+The stability bench now runs eight AC analyses a run instead of four (both
+pin loads), and each reruns its operating-point transient, so it grew from
+19.3 to 32.0 CPU-minutes. With the four retention runs whole (about 14
+minutes each on a quiet machine) and the fifth run's figures for the benches
+that the shared machine slowed, a quiet run comes to about 340 CPU-minutes,
+under the 360 bound but close to it, and about 70 minutes of wall time
+against the 80 allowed. Nothing else added in this change runs in CI: the
+standby record, the crossings and the start trials are make targets or
+recorded runs.
