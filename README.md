@@ -49,65 +49,70 @@ The ports are listed below. Digital ports are 1.8 V CMOS levels on VDD.
 
 ## 3 Results
 
-The figures below come from the sign-off run of a clean clone of commit
-c710c91 (runs/signoff_zebret.md, fifth run, with its timing in
-runs/ci_time.md), whose table is identical to that of the third run, of
-b3ca603. The bias generator, the trim ladder and both regulators are
-simulated from their extracted layout in every row, and the array, the sleep
-switches, the sequencer and the standard cells from their netlists. Each
-figure is the worst over the row's corners, samples and conditions.
+Every figure below is the worst over the row's corners, samples and
+conditions. The bias generator, the trim ladder and both regulators are
+simulated from their extracted layout in every row (marked extracted), and
+the array, the sleep switches, the sequencer and the standard cells from
+their netlists. Sixth run means the clean-clone sign-off run of commit
+782d8e5 (runs/signoff_zebret.md, sixth run). Four of its ten retention runs
+were ended by the machine's memory limit, so the retention rows come from
+its six finished runs and from the same four runs made again on the same
+clone (runs/retention_rerun.md).
 
-| Row | Limit | Figure | Worst at |
-|---|---|---|---|
-| retention, every corner, both patterns | 0 bits | 0 bits | every corner |
-| line_regulation | 20 mV or less | 1.09 mV | sf, -40 C |
-| trim, 40 samples | 30 mV or less | 6.47 mV | ss, 125 C |
-| trim_spread_before (stretch) | none | 20.19 mV | fs, 125 C |
-| hold_snm, 40 samples | 80 mV or more | 207.5 mV | sf, -40 C |
-| hold_snm_floor, 0.67 V bias, 40 samples | 80 mV or more | 119.7 mV | sf, -40 C |
-| footer_phase_margin | 50 degrees or more | 77.3 degrees | ff, no added load |
-| header_phase_margin | 50 degrees or more | 53.1 degrees | ff, no added load |
-| bias_startup | 1 us or less | 0.021 us | ss, -40 C |
-| wake | 20 mV or less | 0.48 mV | ss |
-| sleep_current | 10 uA or less | 6.46 uA | tt |
-| sleep_current_hot (stretch) | 20 uA or less | 9.36 uA | ff |
-| retention_bias_min | 700 mV or more | 765.3 mV | ss |
-| sleep_entry_bias | 700 mV or more | 775.6 mV | tt |
-| wake_entry_bias | 700 mV or more | 723.6 mV | ss |
-| loop_headroom | 0 mV or more above 4kT/q + 50 mV | 15.0 mV | ff, 1.62 V, codes 0 |
-| vm_hot_error, vsl_hot_error | 3 mV or less | 2.69 mV, 0.21 mV | ff, 125 C |
-| bias_reference | 45 to 130 mV | 57.6 mV least, 96.7 mV most | ss, -40 C (least) |
-| array_rw | 0 bits | 0 bits | tt |
-| unresolved cells in line, stability, trim and the operating points | 0 | 0 | every point |
+| Row | Limit | Figure | Margin | Worst at | Source | Run |
+|---|---|---|---|---|---|---|
+| retention, every corner, both patterns | 0 bits | 0 bits | met | every corner | extracted | sixth run and runs/retention_rerun.md |
+| retention_bias_min | 700 mV or more | RBMIN | RBMARGIN | RBWHERE | extracted | sixth run and runs/retention_rerun.md |
+| line_regulation | 20 mV or less | 1.18 mV | 18.8 mV | sf, -40 C | extracted | sixth run |
+| trim, 40 samples | 30 mV or less | 6.17 mV | 23.8 mV | ff, -40 C | extracted | sixth run |
+| trim_spread_before (stretch) | none | 16.95 mV | | | extracted | sixth run |
+| hold_snm, 40 samples | 80 mV or more | 207.5 mV | 127.5 mV | sf, -40 C | schematic (cell) | sixth run |
+| hold_snm_floor, 0.67 V bias | 80 mV or more | 119.7 mV | 39.7 mV | sf, -40 C | schematic (cell) | sixth run |
+| footer_phase_margin | 50 degrees or more | 72.0 degrees | 22.0 degrees | ff, bleed only, 5 pF pin | extracted | sixth run |
+| header_phase_margin | 50 degrees or more | 64.0 degrees | 14.0 degrees | ff, bleed only, 5 pF pin | extracted | sixth run |
+| bias_startup | 1 us or less | 0.019 us | 0.98 us | ss, -40 C | extracted | sixth run |
+| wake | 20 mV or less | 0.47 mV | 19.5 mV | ss | extracted | sixth run |
+| sleep_current | 10 uA or less | 6.47 uA | 3.53 uA | tt | extracted | sixth run |
+| sleep_current_hot (stretch) | 20 uA or less | 9.34 uA | 10.66 uA | ff | extracted | sixth run |
+| sleep_entry_bias | 700 mV or more | 777.3 mV | 77.3 mV | tt | extracted | sixth run |
+| wake_entry_bias | 700 mV or more | 732.3 mV | 32.3 mV | ss | extracted | sixth run |
+| loop_headroom | 0 mV or more above 4kT/q + 50 mV | 15.0 mV | 15.0 mV | ff, 1.62 V, codes 0 | extracted | sixth run |
+| vm_hot_error | 3 mV or less | 2.69 mV | 0.31 mV | ff, 125 C | extracted | sixth run |
+| vsl_hot_error | 3 mV or less | 0.22 mV | 2.78 mV | ff, 125 C | extracted | sixth run |
+| bias_reference | 45 to 130 mV | 57.6 to 96.7 mV | 12.6 mV | ss, -40 C | extracted | sixth run |
+| array_rw | 0 bits | 0 bits | met | tt | schematic | sixth run |
+| unresolved cells in line, stability, trim and the operating points | 0 | 0 | met | every point | extracted | sixth run |
 
-The cell bias after switch release, which the minimum-current clamps hold,
-was mended on the drawn regulators by keeping the header clamp's node short
-(runs/entry_bias_attempts.md, attempt 4). The operating-point margins
-(loop_headroom) are read on the extracted regulators through replica probes,
-because the extraction renumbers the devices (runs/operating_points.txt). Line
-regulation at trim codes 0 and 15 on both rails stays at 1.32 mV or less at
-every corner and temperature, and VM within 2.78 mV of its tap at ff and
-125 C (runs/line_codes.md).
+The header was repaired for the stated pin range (doc/design_notes.rst,
+section 4). The stability bench runs each loop at 5 pF and at 20 pF on the
+pins, with an estimate of the array's n-well (0.3 pF) and rail straps on the
+rails, and the rows judge the worse. The header now has 64.0 degrees or more
+at every corner and load (71.5 at tt, 84.6 at ss, 70.3 at sf, 75.8 at fs),
+against 47.5 degrees at ff before the repair with the same loads, and its
+least gain margin is 11.3 dB (ss, 20 uA). The footer has 72.0 degrees or
+more (runs/header_margin_attempts.md, runs/footer_clamp.md).
 
-The corner crossings run outside CI (runs/corner_crossings.md, commit
-c9f78ae) met every row of startup, line, snm and array_rw except vm_hot_error
-at fs, 125 C and 1.98 V, where VM stands 4.08 mV below its tap
-(runs/vm_hot_error_crossing.md). That run's stability deck carried a raised
-KLU pivot threshold, which measured both phase margins at all six crossings
-(header 56.8 degrees or more, footer 77.7 or more) but lost the operating
-point at sf, 125 C in CI; the threshold was taken out, so stability's
-operating point at two crossings is open again. Both are in signoff/pending.
+The bias dips on the 1 us supply edges, not at sleep entry. The least bias
+of every finished retention run lies on a falling edge, 18 to 31 mV below the
+plateau before it (30.5 mV at ss), and the bias rises 16 to 21 mV above the
+1.62 V plateau on a rising edge (sixth run).
+
+At the corner crossings, run outside CI on the final regulators, both loops
+measured 67.9 degrees or more wherever the operating point held, but the
+stability start failed at two full-load cases and VM stands 4.08 mV below its
+tap at fs, 125 C and 1.98 V against the 3 mV of vm_hot_error, after five
+attempts (runs/corner_crossings.md, runs/vm_hot_error_crossing.md). Both stand
+in signoff/pending.
 
 A retention run at tt with a 20 ns low pulse on SLEEP in RETAIN (`make
 retention-glitch`, runs/retention_glitch.md, commit 889c814) read back with 0
-bit errors: the switches closed 1.6 ns after the pulse began and stayed closed
-for 2.25 us through WAKE and a new SETTLE, and the cell bias after the second
-entry stayed at 775.6 mV or more.
+bit errors, with the switches closed for 2.25 us through WAKE and a new
+SETTLE and the bias after the second entry at 775.6 mV or more.
 
 The sequencer's tests pass on the RTL (237 checks) and on the Yosys netlist
 (226 checks) and catch each of the five planted bugs. The four drawn leaves
 each end in SIGNOFF PASS in their own configuration, and the planted layout
-fault kick_via_missing is caught by LVS (runs/signoff_zebret.md).
+fault kick_via_missing is caught by LVS (sixth run).
 
 ### Standby against retention
 
