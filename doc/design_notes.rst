@@ -18,11 +18,12 @@ Leaf cells are hand-written SPICE, not xschem.
    than as schematic text, and the drawn core will be matched against the same
    netlists. There is no xschem/ folder.
 
-The header Miller capacitor is about 0.54 pF, not 1.5 pF.
+The header Miller capacitor is about 0.7 pF, not 1.5 pF.
    The 100 kohm pin resistor and the bleed load the VM rail, so the pass stage
    has a gain of about 2 near crossover. With 1.5 pF the unity-gain frequency
-   was 0.93 MHz. With 0.54 pF and an 80 kohm nulling resistor it is 2.3 MHz at
-   ss and -40 C, and the slew rate is about 2 V/us.
+   was 0.93 MHz. The first cut used 0.54 pF and a 75 kohm nulling resistor;
+   the drawn core uses 0.7 pF and about 97 kohm, for 2.0 MHz at ss and -40 C
+   and 2.3 MHz at ff on the bleed alone (section 4).
 
 Each sense port drives the diode side of its OTA.
    The pass stage inverts, so the loop is negative only when the rail returns
