@@ -62,7 +62,7 @@ clone (runs/retention_rerun.md).
 | Row | Limit | Figure | Margin | Worst at | Source | Run |
 |---|---|---|---|---|---|---|
 | retention, every corner, both patterns | 0 bits | 0 bits | met | every corner | extracted | sixth run and runs/retention_rerun.md |
-| retention_bias_min | 700 mV or more | RBMIN | RBMARGIN | RBWHERE | extracted | sixth run and runs/retention_rerun.md |
+| retention_bias_min | 700 mV or more | 754.4 mV | 54.4 mV | ss, falling supply edge | extracted | sixth run and runs/retention_rerun.md |
 | line_regulation | 20 mV or less | 1.18 mV | 18.8 mV | sf, -40 C | extracted | sixth run |
 | trim, 40 samples | 30 mV or less | 6.17 mV | 23.8 mV | ff, -40 C | extracted | sixth run |
 | trim_spread_before (stretch) | none | 16.95 mV | | | extracted | sixth run |
