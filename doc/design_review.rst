@@ -348,7 +348,7 @@ names its fix and the row, test or recorded run that covers it.
      - Footer clamp node drawn across the row, 60.5 fF, slow at ss and -40 C
      - low
      - clamp devices placed together, quarter-unit sink; knode 15.5 fF
-     - wake_entry_bias at ss (covered, 741.2 mV on the leaf runs,
+     - wake_entry_bias at ss (covered, 732.3 mV in the sixth clean-clone run,
        runs/footer_clamp.md)
    * - DC-3
      - Footer pre-bias sets 4 uA where its comment says 2 uA
