@@ -349,7 +349,7 @@ names its fix and the row, test or recorded run that covers it.
      - low
      - clamp devices placed together, quarter-unit sink; knode 15.5 fF
      - wake_entry_bias at ss (covered, 732.3 mV in the sixth clean-clone run,
-       runs/footer_clamp.md)
+       runs/signoff_zebret.md; knode figures in runs/footer_clamp.md)
    * - DC-3
      - Footer pre-bias sets 4 uA where its comment says 2 uA
      - low
