@@ -375,7 +375,9 @@ names its fix and the row, test or recorded run that covers it.
      - operating-point transient of 16 us in steps of up to 200 ns (a 1.6 ns
        first step), no solver option
      - runs/stability_op_start.md and runs/corner_crossings.md (covered at
-       every sign-off corner and the six crossings)
+       every sign-off corner, and at the six crossings with the bleed alone;
+       open at sf_cold_low and ff_rc_high with 20 uA, listed in
+       signoff/pending)
    * - DC-7
      - The bias moves 26 mV on a 1 us supply edge at ss
      - medium
