@@ -10,9 +10,10 @@ shift
 mkdir -p "$(dirname "$record")"
 
 # The tree is read before the record is rewritten, and records under runs/,
-# this one or another being written, do not count as a change.
+# this one or another being written, do not count as a change. The record
+# itself is not named, because a path outside the tree makes git fail.
 commit=$(git rev-parse --short HEAD 2>/dev/null || echo none)
-git diff --quiet HEAD -- . ":(exclude)$record" ":(exclude)runs" 2>/dev/null || commit="$commit with uncommitted changes"
+git diff --quiet HEAD -- . ":(exclude)runs" 2>/dev/null || commit="$commit with uncommitted changes"
 {
   echo "# $(basename "$record") written by scripts/record_run.sh on $(date -u +%Y-%m-%d)"
   echo "# commit: $commit"

@@ -89,7 +89,7 @@ pins, with an estimate of the array's n-well (0.3 pF) and rail straps on the
 rails, and the rows judge the worse. The header now has 64.0 degrees or more
 at every corner and load (71.5 at tt, 84.6 at ss, 70.3 at sf, 75.8 at fs),
 against 47.5 degrees at ff before the repair with the same loads, and its
-least gain margin is 11.3 dB (ss, 20 uA). The footer has 72.0 degrees or
+least gain margin is 11.4 dB (ss, 20 uA). The footer has 72.0 degrees or
 more (runs/header_margin_attempts.md, runs/footer_clamp.md).
 
 The bias dips on the 1 us supply edges, not at sleep entry. The least bias
