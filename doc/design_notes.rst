@@ -409,3 +409,16 @@ The VM offset at the fs, 125 C, 1.98 V crossing stays.
    the offset from 4.08 to 1.64 mV, but the longer mirror lowers the pole at
    nd and took the header margin at ff from 64.0 to 57.0 degrees, so the
    change was reverted (runs/vm_hot_error_crossing.md, attempt 5).
+
+Run records written outside the tree claimed uncommitted changes.
+   scripts/record_run.sh named its own record in an exclude pathspec, and for a
+   record outside the repository git failed, which the script read as a dirty
+   tree. Records under runs/ are excluded as a folder, so the record is no
+   longer named, and a clean tree now reads as its bare commit.
+
+A clean-clone run lost four retention runs to the memory limit.
+   Four macro transients of a recorded run and two stability runs shared the
+   machine with the clean-clone CI run, whose five jobs already hold about
+   15 GB, and the kernel ended four retention runs. Nothing else may run
+   beside a clean-clone CI run; the four runs were made again alone
+   (runs/retention_rerun.md).
