@@ -39,9 +39,12 @@ iextra vm vsl dc {iload}
 * nodes at their initial conditions, and its first step is a ten-thousandth
 * of its length. Over 8 us that first step of 0.8 ns drew enough displacement
 * current to leave a singular matrix at vm (sf, -40 C, 1.62 V and ff, 125 C,
-* 1.98 V with high passives), so the run is 16 us in steps of up to 200 ns.
+* 1.98 V with high passives), and over 16 us in 200 ns steps the same two
+* points failed with 20 uA of load (all cells unresolved at sf, too small a
+* step at ff), so the run is 32 us in steps of up to 400 ns (a 3.2 ns first
+* step), after the trials in the stability start record.
 option gminsteps=0 srcsteps=0
-optran 1 0 0 200n 16u 0
+optran 1 0 0 400n 32u 0
 op
 let footer_ota_out_v  = v(xreg.xfooter.gp)
 let footer_pass_vds_v = v(vsl)
