@@ -26,26 +26,38 @@ iextra vm vsl dc {iload}
 * ------------------------------------------------------------------------------
 * Analysis
 * ------------------------------------------------------------------------------
-* The analyses run in the order op1, ac1 to ac8, and the vectors are named by
-* those plots.
+* Each loop takes two AC analyses, and the second reads the first through
+* its plot name, kept in a variable (tv_plot), because the plots' numbers
+* change with the operating points taken before them.
 * T = (Tv*Ti - 1)/(Tv + Ti + 2), where Tv = -v(rail)/v(sense) under voltage
 * injection and Ti is the ratio of the currents into the rail side and into
 * the sense side under current injection.
 .control
 * Gmin stepping can end at the unstable middle of the written cells, and
 * source stepping fails at ss, so the operating point is taken by a transient
-* from the written state. The cell count below shows which state it found.
-* The transient starts every transistor charge at zero bias and the listed
-* nodes at their initial conditions, and its first step is a ten-thousandth
-* of its length. Over 8 us that first step of 0.8 ns drew enough displacement
-* current to leave a singular matrix at vm (sf, -40 C, 1.62 V and ff, 125 C,
-* 1.98 V with high passives), and over 16 us in 200 ns steps the same two
-* points failed with 20 uA of load (all cells unresolved at sf, too small a
-* step at ff), so the run is 32 us in steps of up to 400 ns (a 3.2 ns first
-* step), after the trials in the stability start record.
+* from the written state. The transient starts every transistor charge at zero
+* bias and the listed nodes at their initial conditions, and its first step is
+* a ten-thousandth of its length. No one length settles every corner and load
+* (runs in the stability start record): 8 us (a 0.8 ns first step) left a
+* singular matrix at vm at sf, -40 C, 1.62 V and at ff, 125 C, 1.98 V with
+* high passives, at bleed current; 16 us in 200 ns steps settles every corner
+* and crossing at bleed current but fails those two with 20 uA of load (all
+* cells unresolved at sf, too small a step at ff); 32 us in 400 ns steps
+* settles every corner and crossing with 20 uA but fails ff with high
+* passives at bleed current. So the start is chosen by the load current, as
+* measured at the five corners and six crossings; a start that fails leaves
+* its error in the log and every cell unresolved, so it cannot pass unseen.
 option gminsteps=0 srcsteps=0
-optran 1 0 0 400n 32u 0
+let load_a = @iextra[dc]
+if load_a > 0
+  optran 1 0 0 400n 32u 0
+  let start_us = 32
+else
+  optran 1 0 0 200n 16u 0
+  let start_us = 16
+end
 op
+echo "start_us = $&start_us"
 let footer_ota_out_v  = v(xreg.xfooter.gp)
 let footer_pass_vds_v = v(vsl)
 let header_ota_out_v  = v(xreg.xheader.gp)
@@ -72,12 +84,13 @@ echo "vsl_v = $&vsl_v"
 alter @vinj_f[acmag] = 1
 ac dec 40 1k 1g
 let tv_f = -v(vsl)/v(sense_vsl)
+set tv_plot = $curplot
 alter @vinj_f[acmag] = 0
 alter @iinj_f[acmag] = 1
 ac dec 40 1k 1g
 let isense_f = -i(vinj_f)
 let ti_f = (1 - isense_f)/isense_f
-let t_f = (ac1.tv_f*ti_f - 1)/(ac1.tv_f + ti_f + 2)
+let t_f = ({$tv_plot}.tv_f*ti_f - 1)/({$tv_plot}.tv_f + ti_f + 2)
 let t_f_db = db(t_f)
 let t_f_ph = 180/pi*cph(t_f)
 meas ac footer_ugf_20p when t_f_db = 0 fall=1
@@ -88,18 +101,20 @@ let footer_gm_20p = -vecmax(t_f_db - 1000*(1 - past))
 if footer_gm_20p gt 500
   let footer_gm_20p = -t_f_db[length(t_f_db) - 1]
 end
+set footer_20p_plot = $curplot
 alter @iinj_f[acmag] = 0
 
 * header loop
 alter @vinj_h[acmag] = 1
 ac dec 40 1k 1g
 let tv_h = -v(vm)/v(sense_vm)
+set tv_plot = $curplot
 alter @vinj_h[acmag] = 0
 alter @iinj_h[acmag] = 1
 ac dec 40 1k 1g
 let isense_h = -i(vinj_h)
 let ti_h = (1 - isense_h)/isense_h
-let t_h = (ac3.tv_h*ti_h - 1)/(ac3.tv_h + ti_h + 2)
+let t_h = ({$tv_plot}.tv_h*ti_h - 1)/({$tv_plot}.tv_h + ti_h + 2)
 let t_h_db = db(t_h)
 let t_h_ph = 180/pi*cph(t_h)
 meas ac header_ugf_20p when t_h_db = 0 fall=1
@@ -110,6 +125,7 @@ let header_gm_20p = -vecmax(t_h_db - 1000*(1 - past))
 if header_gm_20p gt 500
   let header_gm_20p = -t_h_db[length(t_h_db) - 1]
 end
+set header_20p_plot = $curplot
 alter @iinj_h[acmag] = 0
 
 * ------------------------------------------------------------------------------
@@ -125,12 +141,13 @@ alter cvslp = 5p
 alter @vinj_f[acmag] = 1
 ac dec 40 1k 1g
 let tv_f = -v(vsl)/v(sense_vsl)
+set tv_plot = $curplot
 alter @vinj_f[acmag] = 0
 alter @iinj_f[acmag] = 1
 ac dec 40 1k 1g
 let isense_f = -i(vinj_f)
 let ti_f = (1 - isense_f)/isense_f
-let t_f = (ac5.tv_f*ti_f - 1)/(ac5.tv_f + ti_f + 2)
+let t_f = ({$tv_plot}.tv_f*ti_f - 1)/({$tv_plot}.tv_f + ti_f + 2)
 let t_f_db = db(t_f)
 let t_f_ph = 180/pi*cph(t_f)
 meas ac footer_ugf_5p when t_f_db = 0 fall=1
@@ -141,18 +158,20 @@ let footer_gm_5p = -vecmax(t_f_db - 1000*(1 - past))
 if footer_gm_5p gt 500
   let footer_gm_5p = -t_f_db[length(t_f_db) - 1]
 end
+set footer_5p_plot = $curplot
 alter @iinj_f[acmag] = 0
 
 * header loop
 alter @vinj_h[acmag] = 1
 ac dec 40 1k 1g
 let tv_h = -v(vm)/v(sense_vm)
+set tv_plot = $curplot
 alter @vinj_h[acmag] = 0
 alter @iinj_h[acmag] = 1
 ac dec 40 1k 1g
 let isense_h = -i(vinj_h)
 let ti_h = (1 - isense_h)/isense_h
-let t_h = (ac7.tv_h*ti_h - 1)/(ac7.tv_h + ti_h + 2)
+let t_h = ({$tv_plot}.tv_h*ti_h - 1)/({$tv_plot}.tv_h + ti_h + 2)
 let t_h_db = db(t_h)
 let t_h_ph = 180/pi*cph(t_h)
 meas ac header_ugf_5p when t_h_db = 0 fall=1
@@ -170,16 +189,25 @@ end
 * A gain margin with no phase crossing below 1 GHz is the loop's attenuation
 * at 1 GHz, which the margin exceeds.
 
-let footer_pm_deg  = (ac2.footer_pm_20p + ac6.footer_pm_5p - abs(ac2.footer_pm_20p - ac6.footer_pm_5p))/2
-let header_pm_deg  = (ac4.header_pm_20p + header_pm_5p - abs(ac4.header_pm_20p - header_pm_5p))/2
-let footer_gm_db   = (ac2.footer_gm_20p + ac6.footer_gm_5p - abs(ac2.footer_gm_20p - ac6.footer_gm_5p))/2
-let header_gm_db   = (ac4.header_gm_20p + header_gm_5p - abs(ac4.header_gm_20p - header_gm_5p))/2
-let footer_pm_20p_deg = ac2.footer_pm_20p
-let footer_pm_5p_deg  = ac6.footer_pm_5p
-let header_pm_20p_deg = ac4.header_pm_20p
+* The figures of the earlier plots are copied into the last one first.
+let footer_pm_20p  = {$footer_20p_plot}.footer_pm_20p
+let footer_gm_20p  = {$footer_20p_plot}.footer_gm_20p
+let footer_ugf_20p = {$footer_20p_plot}.footer_ugf_20p
+let footer_pm_5p   = {$footer_5p_plot}.footer_pm_5p
+let footer_gm_5p   = {$footer_5p_plot}.footer_gm_5p
+let header_pm_20p  = {$header_20p_plot}.header_pm_20p
+let header_gm_20p  = {$header_20p_plot}.header_gm_20p
+let header_ugf_20p = {$header_20p_plot}.header_ugf_20p
+let footer_pm_deg  = (footer_pm_20p + footer_pm_5p - abs(footer_pm_20p - footer_pm_5p))/2
+let header_pm_deg  = (header_pm_20p + header_pm_5p - abs(header_pm_20p - header_pm_5p))/2
+let footer_gm_db   = (footer_gm_20p + footer_gm_5p - abs(footer_gm_20p - footer_gm_5p))/2
+let header_gm_db   = (header_gm_20p + header_gm_5p - abs(header_gm_20p - header_gm_5p))/2
+let footer_pm_20p_deg = footer_pm_20p
+let footer_pm_5p_deg  = footer_pm_5p
+let header_pm_20p_deg = header_pm_20p
 let header_pm_5p_deg  = header_pm_5p
-let footer_ugf_mhz = ac2.footer_ugf_20p/1e6
-let header_ugf_mhz = ac4.header_ugf_20p/1e6
+let footer_ugf_mhz = footer_ugf_20p/1e6
+let header_ugf_mhz = header_ugf_20p/1e6
 let header_ugf_5p_mhz = header_ugf_5p/1e6
 echo "footer_pm_deg = $&footer_pm_deg"
 echo "header_pm_deg = $&header_pm_deg"

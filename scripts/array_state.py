@@ -48,17 +48,25 @@ def unresolved(instance, final):
     """Control block that prints how many cells hold q and qb within UNRESOLVED_V.
 
     A transient is judged at its last point, an operating point at its only one.
+    The block counts the resolved cells and prints the rest, so that a cell
+    whose nodes are missing (an analysis that failed) counts as unresolved.
     """
     split = "split[length(split) - 1]" if final else "vecmin(split)"
+    names = cell_names(instance)
     lines = [
         "* unresolved cells, made by scripts/array_state.py",
         ".control",
-        "let unresolved_cells = 0",
+        "let resolved_cells = 0",
     ]
-    for name in cell_names(instance):
+    for name in names:
         lines.append(f"let split = abs(v({name}.q) - v({name}.qb))")
-        lines.append(f"let unresolved_cells = unresolved_cells + ({split} lt {UNRESOLVED_V})")
-    lines += ['echo "unresolved_cells = $&unresolved_cells"', ".endc"]
+        lines.append(f"let resolved_cells = resolved_cells + ({split} ge {UNRESOLVED_V})")
+        lines.append("unlet split")
+    lines += [
+        f"let unresolved_cells = {len(names)} - resolved_cells",
+        'echo "unresolved_cells = $&unresolved_cells"',
+        ".endc",
+    ]
     return "\n".join(lines) + "\n"
 
 
