@@ -387,15 +387,24 @@ The 16 us start still loses two crossings at full load.
    1.62 V with 20 uA it settled with all 256 cells unresolved (rails at
    1.091 and 0.303 V), and at ff with high passives and 20 uA it failed with
    too small a time step. Both cases had converged on the header before its
-   repair, so the start depends on the loop it settles. A start that does not
-   is not found yet (runs/corner_crossings.md).
+   repair, so the start depends on the loop it settles. A 32 us start in
+   400 ns steps settles both, and every other corner and crossing at full
+   load, but fails ff with high passives at the bleed alone; a second start
+   taken after a failed first leaves the first's Error lines, which void the
+   run. So the bench takes its start by the load current: 16 us at the bleed
+   alone and 32 us with load current, which settles all ten cases of the
+   sign-off corners and all twelve of the crossings (runs/stability_start_trials.md,
+   runs/corner_crossings.md). The choice rests on those runs, not on a
+   model of why a start fails, and a start that fails still voids its run.
 
 A failed operating point can print a cell count of zero.
    The count of unresolved cells adds nothing when the storage-node vectors
    are missing, so a run whose operating point failed prints 0 beside its
    Error lines. Such a run is void, because its Error lines void it and its
    margins are not measured, but the count alone must not be read as a
-   resolved array.
+   resolved array. The count now adds the resolved cells and prints the rest,
+   so a cell with no voltages counts as unresolved; tests/test_array_state.py
+   runs it on an array with known cells and on no analysis at all (256).
 
 Retention costs more than standby in this bank.
    The loops' own bias (bleed, both OTAs and the bias generator, 4.1 to

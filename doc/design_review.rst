@@ -373,11 +373,12 @@ names its fix and the row, test or recorded run that covers it.
        reverted; the operating point met a singular matrix at vm there
      - medium
      - operating-point transient of 16 us in steps of up to 200 ns (a 1.6 ns
-       first step), no solver option
-     - runs/stability_op_start.md and runs/corner_crossings.md (covered at
-       every sign-off corner, and at the six crossings with the bleed alone;
-       open at sf_cold_low and ff_rc_high with 20 uA, listed in
-       signoff/pending)
+       first step) at the bleed alone and of 32 us in steps of up to 400 ns
+       with load current, no solver option; the unresolved-cell count counts
+       a cell with no voltages as unresolved
+     - runs/stability_start_trials.md and runs/corner_crossings.md (covered
+       at the six crossings with both loads; the sign-off corners by CI);
+       tests/test_array_state.py for the count
    * - DC-7
      - The bias moves 26 mV on a 1 us supply edge at ss
      - medium
