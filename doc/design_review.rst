@@ -82,8 +82,9 @@ change and was run; *planned* names where it will be added.
      - Headroom quoted at code 8 only
      - low
      - ratings sized at the trim extremes
-     - ``make trim-extremes``, recorded in runs/trim_extremes.txt (covered,
-       line 17.1 mV at ff and 125 C with TRIM_SL = 0)
+     - ``make trim-extremes``, recorded in runs/trim_extremes.txt (covered;
+       on the final regulators, commit a645686, line at most 0.99 mV and
+       phase margins 64.98 deg or more)
    * - DR-9
      - The stability bench cannot open the loop
      - low
@@ -276,7 +277,8 @@ with the run that made them.
      - low
      - ``make line-codes``
      - runs/line_codes.md: codes 0 and 15 on both rails, every corner and
-       temperature, at most 1.30 mV, no unresolved cell (covered)
+       temperature, at most 1.41 mV, no unresolved cell (covered; final
+       regulators, commit a645686)
    * - FC-14
      - No wire load on the core's high-impedance nodes
      - low
