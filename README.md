@@ -53,35 +53,32 @@ Every figure below is the worst over the row's corners, samples and
 conditions. The bias generator, the trim ladder and both regulators are
 simulated from their extracted layout in every row (marked extracted), and
 the array, the sleep switches, the sequencer and the standard cells from
-their netlists. Sixth run means the clean-clone sign-off run of commit
-782d8e5 (runs/signoff_zebret.md, sixth run). Four of its ten retention runs
-were ended by the machine's memory limit, so the retention rows come from
-its six finished runs and from the same four runs made again on the same
-clone (runs/retention_rerun.md).
+their netlists. Seventh run means the clean-clone sign-off run of commit
+5ccc11e (runs/signoff_zebret.md, seventh run).
 
 | Row | Limit | Figure | Margin | Worst at | Source | Run |
 |---|---|---|---|---|---|---|
-| retention, every corner, both patterns | 0 bits | 0 bits | met | every corner | extracted | sixth run and runs/retention_rerun.md |
-| retention_bias_min | 700 mV or more | 754.4 mV | 54.4 mV | ss, falling supply edge | extracted | sixth run and runs/retention_rerun.md |
-| line_regulation | 20 mV or less | 1.18 mV | 18.8 mV | sf, -40 C | extracted | sixth run |
-| trim, 40 samples | 30 mV or less | 6.17 mV | 23.8 mV | ff, -40 C | extracted | sixth run |
-| trim_spread_before (stretch) | none | 16.95 mV | | | extracted | sixth run |
-| hold_snm, 40 samples | 80 mV or more | 207.5 mV | 127.5 mV | sf, -40 C | schematic (cell) | sixth run |
-| hold_snm_floor, 0.67 V bias | 80 mV or more | 119.7 mV | 39.7 mV | sf, -40 C | schematic (cell) | sixth run |
-| footer_phase_margin | 50 degrees or more | 72.0 degrees | 22.0 degrees | ff, bleed only, 5 pF pin | extracted | sixth run |
-| header_phase_margin | 50 degrees or more | 64.0 degrees | 14.0 degrees | ff, bleed only, 5 pF pin | extracted | sixth run |
-| bias_startup | 1 us or less | 0.019 us | 0.98 us | ss, -40 C | extracted | sixth run |
-| wake | 20 mV or less | 0.47 mV | 19.5 mV | ss | extracted | sixth run |
-| sleep_current | 10 uA or less | 6.47 uA | 3.53 uA | tt | extracted | sixth run |
-| sleep_current_hot (stretch) | 20 uA or less | 9.34 uA | 10.66 uA | ff | extracted | sixth run |
-| sleep_entry_bias | 700 mV or more | 777.3 mV | 77.3 mV | tt | extracted | sixth run |
-| wake_entry_bias | 700 mV or more | 732.3 mV | 32.3 mV | ss | extracted | sixth run |
-| loop_headroom | 0 mV or more above 4kT/q + 50 mV | 15.0 mV | 15.0 mV | ff, 1.62 V, codes 0 | extracted | sixth run |
-| vm_hot_error | 3 mV or less | 2.69 mV | 0.31 mV | ff, 125 C | extracted | sixth run |
-| vsl_hot_error | 3 mV or less | 0.22 mV | 2.78 mV | ff, 125 C | extracted | sixth run |
-| bias_reference | 45 to 130 mV | 57.6 to 96.7 mV | 12.6 mV | ss, -40 C | extracted | sixth run |
-| array_rw | 0 bits | 0 bits | met | tt | schematic | sixth run |
-| unresolved cells in line, stability, trim and the operating points | 0 | 0 | met | every point | extracted | sixth run |
+| retention, every corner, both patterns | 0 bits | 0 bits | met | every corner | extracted | seventh run |
+| retention_bias_min | 700 mV or more | 754.4 mV | 54.4 mV | ss, falling supply edge | extracted | seventh run |
+| line_regulation | 20 mV or less | 1.18 mV | 18.8 mV | sf, -40 C | extracted | seventh run |
+| trim, 40 samples | 30 mV or less | 6.17 mV | 23.8 mV | ff, -40 C | extracted | seventh run |
+| trim_spread_before (stretch) | none | 16.95 mV | | | extracted | seventh run |
+| hold_snm, 40 samples | 80 mV or more | 207.5 mV | 127.5 mV | sf, -40 C | schematic (cell) | seventh run |
+| hold_snm_floor, 0.67 V bias | 80 mV or more | 119.7 mV | 39.7 mV | sf, -40 C | schematic (cell) | seventh run |
+| footer_phase_margin | 50 degrees or more | 72.0 degrees | 22.0 degrees | ff, bleed only, 5 pF pin | extracted | seventh run |
+| header_phase_margin | 50 degrees or more | 64.0 degrees | 14.0 degrees | ff, bleed only, 5 pF pin | extracted | seventh run |
+| bias_startup | 1 us or less | 0.019 us | 0.98 us | ss, -40 C | extracted | seventh run |
+| wake | 20 mV or less | 0.47 mV | 19.5 mV | ss | extracted | seventh run |
+| sleep_current | 10 uA or less | 6.47 uA | 3.53 uA | tt | extracted | seventh run |
+| sleep_current_hot (stretch) | 20 uA or less | 9.34 uA | 10.66 uA | ff | extracted | seventh run |
+| sleep_entry_bias | 700 mV or more | 777.3 mV | 77.3 mV | tt | extracted | seventh run |
+| wake_entry_bias | 700 mV or more | 732.3 mV | 32.3 mV | ss | extracted | seventh run |
+| loop_headroom | 0 mV or more above 4kT/q + 50 mV | 15.0 mV | 15.0 mV | ff, 1.62 V, codes 0 | extracted | seventh run |
+| vm_hot_error | 3 mV or less | 2.69 mV | 0.31 mV | ff, 125 C | extracted | seventh run |
+| vsl_hot_error | 3 mV or less | 0.22 mV | 2.78 mV | ff, 125 C | extracted | seventh run |
+| bias_reference | 45 to 130 mV | 57.6 to 96.7 mV | 12.6 mV | ss, -40 C | extracted | seventh run |
+| array_rw | 0 bits | 0 bits | met | tt | schematic | seventh run |
+| unresolved cells in line, stability, trim and the operating points | 0 | 0 | met | every point | extracted | seventh run |
 
 The header was repaired for the stated pin range (doc/design_notes.rst,
 section 4). The stability bench runs each loop at 5 pF and at 20 pF on the
@@ -93,9 +90,9 @@ least gain margin is 11.4 dB (ss, 20 uA). The footer has 72.0 degrees or
 more (runs/header_margin_attempts.md, runs/footer_clamp.md).
 
 The bias dips on the 1 us supply edges, not at sleep entry. The least bias
-of every finished retention run lies on a falling edge, 18 to 31 mV below the
+of every retention run lies on a falling edge, 18 to 31 mV below the
 plateau before it (30.5 mV at ss), and the bias rises 16 to 21 mV above the
-1.62 V plateau on a rising edge (sixth run).
+1.62 V plateau on a rising edge (seventh run).
 
 At the corner crossings, run outside CI on the final circuits, the header
 measured 67.9 degrees of phase margin or more and the footer 72.5 or more at
@@ -112,7 +109,7 @@ SETTLE and the bias after the second entry at 775.6 mV or more.
 The sequencer's tests pass on the RTL (237 checks) and on the Yosys netlist
 (226 checks) and catch each of the five planted bugs. The four drawn leaves
 each end in SIGNOFF PASS in their own configuration, and the planted layout
-fault kick_via_missing is caught by LVS (sixth run).
+fault kick_via_missing is caught by LVS (seventh run).
 
 ### Standby against retention
 

@@ -200,3 +200,35 @@ under the 360 bound but close to it, and about 70 minutes of wall time
 against the 80 allowed. Nothing else added in this change runs in CI: the
 standby record, the crossings and the start trials are make targets or
 recorded runs.
+
+## Seventh run
+
+The seventh clean-clone run, of commit 5ccc11e, ran from 01:12 to 02:27 UTC
+on 2026-12-25 with five jobs and nothing else on the machine, and exited 0
+with SIGNOFF OPEN on the pending rows alone (runs/signoff_zebret.md, seventh
+run). Its wall time was 4,481 s (74.7 minutes). By the same measure its
+benches took the times below.
+
+| Bench | Runs | CPU minutes | Longest run, minutes |
+|---|---|---|---|
+| retention | 10 | 151.0 | 16.0 |
+| trim | 600 | 112.1 | 0.3 |
+| stability | 10 | 27.1 | 3.4 |
+| sleep | 2 | 18.5 | 9.3 |
+| wake | 1 | 9.4 | 9.4 |
+| regulators_op | 20 | 8.8 | 0.9 |
+| line | 15 | 6.0 | 0.5 |
+| startup | 10 | 5.8 | 0.9 |
+| array_rw | 1 | 5.6 | 5.6 |
+| snm | 800 | 4.2 | under 0.1 |
+| all benches | 1,469 | 348.5 | |
+
+With the planted fault's rerun of startup_vsl at every corner (64 s of wall
+time), the unit tests, the sequencer tests, the builds and the four analog
+configurations, about 4 minutes more, the whole run used about 353
+CPU-minutes and 74.7 minutes, within the 360 CPU-minutes and 80 minutes that
+bound it, with little to spare. The stability bench's start at full load
+(32 us in place of 16 us) did not raise its cost (27.1 against 32.0
+CPU-minutes in the sixth run, which shared the machine). The retention runs
+took 151.0 CPU-minutes with five jobs sharing the memory bandwidth, against
+about 130 measured alone, so the floor analysis above still stands.
