@@ -327,3 +327,16 @@ plateaus just before the falling edges and the least and most bias on the
 | ss, pattern 1 | 0 | 754.4 | 794.3 | 784.9 | 795.7 | 754.4 | 816.9 |
 | tt, pattern 0 | 0 | 766.9 | 793.6 | 787.5 | 796.9 | 766.9 | 815.1 |
 | tt, pattern 1 | 0 | 766.9 | 793.6 | 787.5 | 796.9 | 766.9 | 815.1 |
+
+## The README's commands on a fresh clone
+
+A fresh clone of commit 5ccc11e, with an empty HOME and shared/ beside it,
+ran the README's two commands one after the other on 2026-12-25, with nothing
+else on the machine. `make` exited 0 from 02:30 to 02:44 UTC: one retention
+run at tt with 0 bit errors and a least bias of 766.9 mV, and
+build/retention_rails.png drawn. `make test` exited 0 from 02:47 to 04:01 UTC
+with the same verdicts as the seventh run: 67 unit tests passed, the
+sequencer test passed 237 and 226 checks and caught all five planted bugs,
+the four leaves ended in SIGNOFF PASS, and zebret ended in SIGNOFF OPEN with
+spec 32 of 38 items passed and only the six pending model and sequencer rows
+open. Its table.md has the same figures as the seventh run's.
