@@ -26,27 +26,21 @@ iextra vm vsl dc {iload}
 * ------------------------------------------------------------------------------
 * Analysis
 * ------------------------------------------------------------------------------
-* Each loop takes two AC analyses, and the second reads the first through
-* its plot name, kept in a variable (tv_plot), because the plots' numbers
-* change with the operating points taken before them.
+* Each loop takes two AC analyses. Earlier results are read through plot
+* names kept in variables, because ngspice's plot numbers shift with every
+* analysis run before them.
 * T = (Tv*Ti - 1)/(Tv + Ti + 2), where Tv = -v(rail)/v(sense) under voltage
 * injection and Ti is the ratio of the currents into the rail side and into
 * the sense side under current injection.
 .control
 * Gmin stepping can end at the unstable middle of the written cells, and
 * source stepping fails at ss, so the operating point is taken by a transient
-* from the written state. The transient starts every transistor charge at zero
-* bias and the listed nodes at their initial conditions, and its first step is
-* a ten-thousandth of its length. No one length settles every corner and load
-* (runs in the stability start record): 8 us (a 0.8 ns first step) left a
-* singular matrix at vm at sf, -40 C, 1.62 V and at ff, 125 C, 1.98 V with
-* high passives, at bleed current; 16 us in 200 ns steps settles every corner
-* and crossing at bleed current but fails those two with 20 uA of load (all
-* cells unresolved at sf, too small a step at ff); 32 us in 400 ns steps
-* settles every corner and crossing with 20 uA but fails ff with high
-* passives at bleed current. So the start is chosen by the load current, as
-* measured at the five corners and six crossings; a start that fails leaves
-* its error in the log and every cell unresolved, so it cannot pass unseen.
+* from the written state. No one length of that transient settles every
+* corner and load: 16 us fails sf, -40 C and ff with high passives at 20 uA,
+* and 32 us fails the latter at bleed current. So the length is chosen by the
+* load current, as run at every corner and crossing (stability start record).
+* A start that fails leaves its error in the log and counts every cell as
+* unresolved.
 option gminsteps=0 srcsteps=0
 let load_a = @iextra[dc]
 if load_a > 0

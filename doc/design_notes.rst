@@ -396,6 +396,10 @@ The 16 us start still loses two crossings at full load.
    sign-off corners and all twelve of the crossings (runs/stability_start_trials.md,
    runs/corner_crossings.md). The choice rests on those runs, not on a
    model of why a start fails, and a start that fails still voids its run.
+   The fallback trial also broke the bench's fixed plot names (ac1, ac3),
+   because ngspice numbers its plots by every analysis run before them, so
+   the bench now reads earlier AC results through plot names kept in
+   variables.
 
 A failed operating point can print a cell count of zero.
    The count of unresolved cells adds nothing when the storage-node vectors
