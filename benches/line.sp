@@ -26,6 +26,9 @@ vjoin_h sense_vm  vm  0
 option method=gear
 tran 0.1u 60u 0 0.1u uic
 let bias = v(vm) - v(vsl)
+set wr_singlescale
+set wr_vecnames
+wrdata bias.txt v(VDD) bias
 meas tran bias_max max bias from=15u to=60u
 meas tran bias_min min bias from=15u to=60u
 meas tran bias_start find bias at=15u

@@ -47,6 +47,13 @@ alter Rforce_qb resistance = 1
 dc Vu -0.56 0.56 0.004
 let sum_qb = v(xcell.q) + v(xcell.qb)
 
+* butterfly file for the datasheet
+let q_by_q   = dc1.v(xcell.q)
+let qb_by_q  = dc1.v(xcell.qb)
+set wr_singlescale
+set wr_vecnames
+wrdata butterfly.txt q_by_q qb_by_q v(xcell.q) v(xcell.qb)
+
 * largest square in each lobe
 * At equal u the two curves differ in q + qb by twice the side of the square. Points outside a lobe are pushed to -10 so that a lobe that has
 * closed reports a negative margin rather than zero.

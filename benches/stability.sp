@@ -74,6 +74,10 @@ echo "vsl_v = $&vsl_v"
 * Pin load 20 pF
 * ------------------------------------------------------------------------------
 
+* loop gain files for the datasheet
+set wr_singlescale
+set wr_vecnames
+
 * footer loop
 alter @vinj_f[acmag] = 1
 ac dec 40 1k 1g
@@ -95,6 +99,7 @@ let footer_gm_20p = -vecmax(t_f_db - 1000*(1 - past))
 if footer_gm_20p gt 500
   let footer_gm_20p = -t_f_db[length(t_f_db) - 1]
 end
+wrdata footer_loop_20p.txt t_f_db t_f_ph
 set footer_20p_plot = $curplot
 alter @iinj_f[acmag] = 0
 
@@ -119,6 +124,7 @@ let header_gm_20p = -vecmax(t_h_db - 1000*(1 - past))
 if header_gm_20p gt 500
   let header_gm_20p = -t_h_db[length(t_h_db) - 1]
 end
+wrdata header_loop_20p.txt t_h_db t_h_ph
 set header_20p_plot = $curplot
 alter @iinj_h[acmag] = 0
 
@@ -152,6 +158,7 @@ let footer_gm_5p = -vecmax(t_f_db - 1000*(1 - past))
 if footer_gm_5p gt 500
   let footer_gm_5p = -t_f_db[length(t_f_db) - 1]
 end
+wrdata footer_loop_5p.txt t_f_db t_f_ph
 set footer_5p_plot = $curplot
 alter @iinj_f[acmag] = 0
 
@@ -176,6 +183,7 @@ let header_gm_5p = -vecmax(t_h_db - 1000*(1 - past))
 if header_gm_5p gt 500
   let header_gm_5p = -t_h_db[length(t_h_db) - 1]
 end
+wrdata header_loop_5p.txt t_h_db t_h_ph
 
 * ------------------------------------------------------------------------------
 * Worse of the two pin loads
