@@ -17,7 +17,10 @@ for file in "$netlist" "$kit_verilog/primitives.v" "$kit_verilog/sky130_fd_sc_hd
     [[ -f $file ]] || { echo "sequencer_reset: $file not found (make build)" >&2; exit 2; }
 done
 for source in rtl/sleep_sequencer.sv scripts/synth_sequencer.tcl; do
-    [[ $root/$source -nt $netlist ]] && { echo "sequencer_reset: $netlist is older than $source (make build)" >&2; exit 2; }
+    if [[ $root/$source -nt $netlist ]]; then
+        echo "sequencer_reset: $netlist is older than $source (make build)" >&2
+        exit 2
+    fi
 done
 
 # Compile and run

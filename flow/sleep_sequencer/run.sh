@@ -16,7 +16,10 @@ for file in "$netlist" "$flow/Makefile"; do
     [[ -f $file ]] || { echo "sequencer_flow: $file not found (make build)" >&2; exit 2; }
 done
 for source in rtl/sleep_sequencer.sv scripts/synth_sequencer.tcl; do
-    [[ $root/$source -nt $netlist ]] && { echo "sequencer_flow: $netlist is older than $source (make build)" >&2; exit 2; }
+    if [[ $root/$source -nt $netlist ]]; then
+        echo "sequencer_flow: $netlist is older than $source (make build)" >&2
+        exit 2
+    fi
 done
 
 # Flow to a routed layout
