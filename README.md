@@ -111,6 +111,13 @@ The sequencer's tests pass on the RTL (237 checks) and on the Yosys netlist
 each end in SIGNOFF PASS in their own configuration, and the planted layout
 fault kick_via_missing is caught by LVS (seventh run).
 
+The sequencer's reset test on the Yosys netlist leaves no output unknown,
+and the stock OpenROAD flow routes that netlist (59 cells) with no violation,
+with worst slacks of 76.831 ns for setup and 0.093 ns for hold over the slow
+and fast corners with a 5% derate (runs/sequencer_views.md, commit 3d9f723).
+The sequencer's bench around the model passed its 68 checks only in a copy
+holding the model's first cut, because the model is not in this tree yet.
+
 ### Standby against retention
 
 Retention draws more current than standby at full rails everywhere in the
@@ -191,7 +198,8 @@ The folders are used as follows.
 | spice/ | the levels above the leaves: bitcell_array, array, regulators, zebret |
 | rtl/ | the sleep sequencer in SystemVerilog |
 | scripts/ | sequencer synthesis and its netlist writer, written array state, layout pictures, run recorder |
-| benches/ | ngspice decks of the sign-off benches, and the trim circuit |
+| benches/ | ngspice decks of the sign-off benches, the trim circuit, and the sequencer's Icarus benches |
+| flow/ | the sequencer's configuration of the stock OpenROAD flow and its timing report |
 | zebret/ | the trim procedure and the rail plot |
 | tests/ | unit tests, the sequencer testbench, and test inputs and planted faults in tests/cases/ |
 | signoff/ | the locked limits, the macro's configuration, one configuration of kind analog for each drawn leaf, the corner crossings (signoff/crossings, run outside CI) and the open items |
