@@ -16,7 +16,7 @@ JOBS ?= $(shell python3 -c "import os; gib = os.sysconf('SC_PAGE_SIZE') * os.sys
 export TMPDIR := /tmp
 
 .PHONY: all build layouts layout-png retention-typical test unit rtl-test signoff pending \
-        operating-points trim-extremes line-codes corner-crossings retention-glitch standby-current array-check timing clean
+        operating-points trim-extremes line-codes corner-crossings retention-glitch standby-current bias-noise array-check timing clean
 
 # ------------------------------------------------------------------------------
 # Main job: retention at the typical corner
@@ -127,6 +127,11 @@ retention-glitch: build
 standby-current: build
 	scripts/record_run.sh runs/standby_current.md \
 	  "$(SIGNOFF) sim -j $(RUN_JOBS) signoff/standby/zebret.toml standby"
+
+# Noise of the cell bias in RETAIN, an estimate from .noise (signoff/noise)
+bias-noise: build
+	scripts/record_run.sh runs/bias_noise.md \
+	  "$(SIGNOFF) sim -j $(RUN_JOBS) signoff/noise/zebret.toml noise --corner tt,ss,ff"
 
 array-check: build
 	scripts/record_run.sh runs/array_rw.txt \
