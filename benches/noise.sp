@@ -17,6 +17,7 @@ vjoin_h sense_vm  vm  0
 * point is taken by a transient from the written state, as in the stability
 * bench, because gmin stepping can end at the middle of the written cells.
 .control
+set num_threads = 1
 option sparse
 option gminsteps=0 srcsteps=0
 optran 1 0 0 200n 16u 0
