@@ -1,0 +1,25 @@
+// Placeholder typical-corner values ahead of the first model bench run
+parameter real VDD_NOMINAL       = 1.8;
+parameter real TEMP_C            = 27.0;
+parameter real STEP_NS           = 2.0;
+parameter real VSL_CENTER        = 0.3020;
+parameter real VM_CENTER         = 1.0965;
+parameter real VSL_STEP          = 0.005;
+parameter real VM_STEP           = 0.005;
+parameter real VSL_LINE          = 0.0;
+parameter real VM_LINE           = 0.0;
+parameter real VSL_RIPPLE        = 0.0;
+parameter real VM_RIPPLE         = 0.0;
+parameter real RIPPLE_POLE_HZ    = 1.0e6;
+parameter real VM_WAKE_NS        = 30.0;
+parameter real VSL_WAKE_NS       = 30.0;
+parameter real VM_ENTRY_NS       = 500.0;
+parameter real VSL_ENTRY_NS      = 500.0;
+parameter real FLOAT_NS          = 10000.0;
+parameter real LOOPS_READY_NS    = 1000.0;
+parameter real IDD_ACTIVE_UA     = 0.0065;
+parameter real IDD_SETTLE_UA     = 4.1;
+parameter real IDD_RETAIN_UA     = 4.1;
+parameter real IDD_UNISOLATED_UA = 0.0;
+parameter real IREF_ON_UA        = 1.25;
+parameter real IREF_OFF_UA       = 1.25;
