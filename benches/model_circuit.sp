@@ -2,8 +2,8 @@
 * model_circuit.sp    Regulators, array and switches for the model bench
 * ------------------------------------------------------------------------------
 * The model bench loads this circuit with the corner's header and cells, and
-* replaces the PWL sources vbench, vtrim_sl, vtrim_vm, vswon, vregen and iload
-* with its own timeline. The circuit starts in sleep from the written array.
+* replaces the PWL sources vswon and vregen with its own timeline. The circuit
+* starts in sleep from the written array, as the trim circuit does.
 
 .include ../spice/regulators.spice
 .include ../spice/bitcell_array.spice
@@ -12,7 +12,7 @@
 * ------------------------------------------------------------------------------
 * Supply, reference and controls
 * ------------------------------------------------------------------------------
-vbench   VDD      0     pwl(0 {vdd} 1 {vdd}) ac 0
+vbench   VDD      0     {vdd}
 vss      VSS      0     0
 vref     vref_in  0     {vref}
 rref     vref_in  VREF  1k
@@ -31,8 +31,8 @@ xbuf_pchg pchg_in  VSS VSS VDD VDD pchg_b  sky130_fd_sc_hd__buf_2
 * ------------------------------------------------------------------------------
 * Trim codes
 * ------------------------------------------------------------------------------
-vtrim_sl code_sl 0 pwl(0 8 1 8)
-vtrim_vm code_vm 0 pwl(0 8 1 8)
+vtrim_sl code_sl 0 8
+vtrim_vm code_vm 0 8
 bsl0 sl0_in 0 v = v(VDD) * (floor(v(code_sl)/1) - 2*floor(v(code_sl)/2))
 bsl1 sl1_in 0 v = v(VDD) * (floor(v(code_sl)/2) - 2*floor(v(code_sl)/4))
 bsl2 sl2_in 0 v = v(VDD) * (floor(v(code_sl)/4) - 2*floor(v(code_sl)/8))
@@ -67,11 +67,9 @@ xswitch VDD VSS sw_on reg_en vm vsl sleep_switches
 cvmp  vm_pin  VSS 20p  $ test pad
 cvslp vsl_pin VSS 20p  $ test pad
 
-* extra array leakage
-iload vm vsl pwl(0 0 1 0)
-
-* Same start as the trim circuit: rails, pins, bias and bitlines near their
-* working values, so that the written cells are not kicked.
+* Rails, pins, bias and bitlines start near their working values, so that a
+* transient from the written state settles in a few microseconds without
+* kicking the weaker cells toward their metastable point.
 .ic      v(vm)=1.1 v(vsl)=0.3 v(vm_pin)=1.1 v(vsl_pin)=0.3
 .ic      v(reg_en)={vdd} v(pchg_b)=0 v(xreg.vbn)=0.55 v(xreg.vbp)={vdd - 0.65}
 .ic      v(bl0)={vdd} v(blb0)={vdd} v(bl1)={vdd} v(blb1)={vdd} v(bl2)={vdd} v(blb2)={vdd} v(bl3)={vdd} v(blb3)={vdd} v(bl4)={vdd} v(blb4)={vdd} v(bl5)={vdd} v(blb5)={vdd} v(bl6)={vdd} v(blb6)={vdd} v(bl7)={vdd} v(blb7)={vdd} v(bl8)={vdd} v(blb8)={vdd} v(bl9)={vdd} v(blb9)={vdd} v(bl10)={vdd} v(blb10)={vdd} v(bl11)={vdd} v(blb11)={vdd} v(bl12)={vdd} v(blb12)={vdd} v(bl13)={vdd} v(blb13)={vdd} v(bl14)={vdd} v(blb14)={vdd} v(bl15)={vdd} v(blb15)={vdd}
