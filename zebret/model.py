@@ -268,7 +268,7 @@ class BlockRun:
     unresolved_cells: int
 
 
-COLUMNS = ("vm", "vsl", "idd", "iref", "vbn")
+COLUMNS = ("vm", "vsl", "idd", "iref", "vbn", "pad")
 
 
 def read_blocks(table, marks, vdd):
@@ -293,9 +293,12 @@ def read_blocks(table, marks, vdd):
     entry_vm = crossing_time(time_us, table["vm"], marks["entry"], marks["stop"], (vdd + vm_sleep) / 2)
     entry_vsl = crossing_time(time_us, table["vsl"], marks["entry"], marks["stop"], vsl_sleep / 2)
 
-    def current_ua(name, end):
-        # ngspice gives the current into the source's positive node
-        return -1e6 * average(time_us, table[name], end - AVERAGE_US, end)
+    # The VM test pad charges through its 100 kohm for microseconds after
+    # wake, so its current is taken out of the supply current.
+    supply = [-idd - pad for idd, pad in zip(table["idd"], table["pad"])]
+
+    def current_ua(values, end):
+        return 1e6 * average(time_us, values, end - AVERAGE_US, end)
 
     return dict(
         sleep_rails=(vm_sleep, vsl_sleep),
@@ -303,11 +306,11 @@ def read_blocks(table, marks, vdd):
         wake_vm_from=vm_sleep, wake_vsl_from=vsl_sleep,
         entry_vm_half_ns=1000 * entry_vm, entry_vsl_half_ns=1000 * entry_vsl,
         loops_ready_ns=1000 * ready,
-        idd_retain_ua=current_ua("idd", marks["wake"]),
-        idd_active_ua=current_ua("idd", marks["enable"]),
-        idd_settle_ua=current_ua("idd", marks["entry"]),
-        iref_on_ua=current_ua("iref", marks["wake"]),
-        iref_off_ua=current_ua("iref", marks["enable"]),
+        idd_retain_ua=current_ua(supply, marks["wake"]),
+        idd_active_ua=current_ua(supply, marks["enable"]),
+        idd_settle_ua=current_ua(supply, marks["entry"]),
+        iref_on_ua=-current_ua(table["iref"], marks["wake"]),
+        iref_off_ua=-current_ua(table["iref"], marks["enable"]),
     )
 
 
@@ -366,7 +369,7 @@ def run_blocks(circuit, regulators, header, netlist, vdd, check, table_path,
 
     # sleep, wake, ACTIVE, SETTLE and entry on the written array
     load(session, header, netlist, circuit)
-    names = ["v(vm)", "v(vsl)", "i(vbench)", "i(vref)", "v(xreg.vbn)"]
+    names = ["v(vm)", "v(vsl)", "i(vbench)", "i(vref)", "v(xreg.vbn)", "@cvmp[i]"]
     saved = names + sorted(set(re.findall(r"v\([^()]+\)", Path(check).read_text())))
     for start in range(0, len(saved), 32):
         session.command("save " + " ".join(saved[start:start + 32]))
