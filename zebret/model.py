@@ -226,7 +226,7 @@ def rejection_db(times, supply, bias, frequency):
 
     supply_amplitude = amplitude(supply)
     bias_amplitude = amplitude(bias)
-    if supply_amplitude <= 0:
+    if supply_amplitude < 1e-6:
         raise MeasurementError("the record holds no supply ripple")
     if bias_amplitude <= 0:
         return math.inf
@@ -562,6 +562,113 @@ def read_record(path):
 
 
 # ------------------------------------------------------------------------------
+# Trim sweep on the model
+# ------------------------------------------------------------------------------
+
+@dataclass
+class SweepSummary:
+    bias_min_v:      float
+    bias_max_v:      float
+    worst_code:      tuple     # (code_sl, code_vm) farthest from the linear bias
+    worst_linear_mv: float
+    sl_step_mv:      tuple     # least and largest bias step for one footer code
+    vm_step_mv:      tuple     # least and largest bias step for one header code
+    reversals:       int       # steps against the code's direction
+
+
+def sweep_summary(points):
+    """Summary of a 16x16 sweep; points are (code_sl, code_vm, vm, vsl)."""
+    bias = {}
+    for code_sl, code_vm, vm, vsl in points:
+        if (code_sl, code_vm) in bias:
+            raise MeasurementError(f"code pair {code_sl}, {code_vm} appears twice")
+        if not (math.isfinite(vm) and math.isfinite(vsl)):
+            raise MeasurementError(f"rails at codes {code_sl}, {code_vm} are not finite")
+        bias[(code_sl, code_vm)] = vm - vsl
+    missing = [(sl, vm) for sl in range(16) for vm in range(16) if (sl, vm) not in bias]
+    if missing:
+        raise MeasurementError(f"{len(missing)} code pairs missing, first {missing[0]}")
+
+    # A higher footer code raises VSL, so the bias falls; a higher header code raises it
+    sl_steps = [bias[(sl, vm)] - bias[(sl + 1, vm)] for sl in range(15) for vm in range(16)]
+    vm_steps = [bias[(sl, vm + 1)] - bias[(sl, vm)] for sl in range(16) for vm in range(15)]
+    reversals = sum(1 for step in sl_steps + vm_steps if step <= 0)
+
+    # distance from the plane through the corners of the sweep
+    base = bias[(0, 0)]
+    sl_slope = (bias[(15, 0)] - base) / 15
+    vm_slope = (bias[(0, 15)] - base) / 15
+    errors = {key: abs(value - (base + sl_slope * key[0] + vm_slope * key[1])) for key, value in bias.items()}
+    worst = max(errors, key=errors.get)
+
+    return SweepSummary(
+        bias_min_v=min(bias.values()), bias_max_v=max(bias.values()),
+        worst_code=worst, worst_linear_mv=1000 * errors[worst],
+        sl_step_mv=(1000 * min(sl_steps), 1000 * max(sl_steps)),
+        vm_step_mv=(1000 * min(vm_steps), 1000 * max(vm_steps)),
+        reversals=reversals,
+    )
+
+
+def sweep(params, workdir):
+    """Model sweep of every code pair at the corner's supply."""
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    include = workdir / "zebret_params.svh"
+    include.write_text(Path(params).read_text())
+    vdd = read_parameters(include)["VDD_NOMINAL"]
+    pairs = [(sl, vm) for sl in range(16) for vm in range(16)]
+    rails = model_points([(sl, vm, vdd) for sl, vm in pairs], workdir, workdir)
+    return [(sl, vm, v_m, v_sl) for (sl, vm), (v_m, v_sl) in zip(pairs, rails)]
+
+
+def records(argv):
+    parser = argparse.ArgumentParser(prog="python3 -m zebret.model records",
+                                     description="Trim sweep and ripple record on the model")
+    parser.add_argument("kind", choices=("sweep", "ripple"))
+    parser.add_argument("--params", required=True, help="parameter include written by the model bench")
+    parser.add_argument("--out", required=True)
+    parser.add_argument("--length-us", type=float, default=1000.0)
+    parser.add_argument("--short-us", type=float, default=None)
+    args = parser.parse_args(argv)
+
+    try:
+        workdir = Path(args.out).resolve()
+        workdir.mkdir(parents=True, exist_ok=True)
+        if args.kind == "sweep":
+            points = sweep(args.params, workdir)
+            summary = sweep_summary(points)
+            for code_sl in range(16):
+                row = [1000 * (vm - vsl) for sl, _code_vm, vm, vsl in points if sl == code_sl]
+                print(f"bias_mv sl={code_sl:2d}: " + " ".join(f"{value:7.2f}" for value in row))
+            print(f"bias range: {1000 * summary.bias_min_v:.2f} to {1000 * summary.bias_max_v:.2f} mV")
+            print(f"bias step per footer code: {summary.sl_step_mv[0]:.3f} to {summary.sl_step_mv[1]:.3f} mV")
+            print(f"bias step per header code: {summary.vm_step_mv[0]:.3f} to {summary.vm_step_mv[1]:.3f} mV")
+            print(f"largest distance from the plane: {summary.worst_linear_mv:.3f} mV at codes {summary.worst_code}")
+            print(f"steps against the code: {summary.reversals}")
+            return 1 if summary.reversals else 0
+
+        include = workdir / "zebret_params.svh"
+        include.write_text(Path(args.params).read_text())
+        vdd = read_parameters(include)["VDD_NOMINAL"]
+        times, supply, bias = model_ripple(workdir, workdir, vdd, args.length_us)
+        long_db = rejection_db(times, supply, bias, RIPPLE_HZ)
+        print(f"record: {args.length_us:g} us of {RIPPLE_HZ / 1e3:g} kHz ripple, {len(times)} samples")
+        print(f"rejection, whole record: {long_db:.3f} dB")
+        if args.short_us:
+            start = times[-1] - args.short_us * 1e-6
+            short = [index for index, time in enumerate(times) if time >= start]
+            short_db = rejection_db([times[i] for i in short], [supply[i] for i in short],
+                                    [bias[i] for i in short], RIPPLE_HZ)
+            print(f"rejection, last {args.short_us:g} us: {short_db:.3f} dB")
+            print(f"difference: {long_db - short_db:+.3f} dB")
+        return 0
+    except (TrimError, OSError, ValueError) as error_text:
+        print(f"model: {error_text}", file=sys.stderr)
+        return 1
+
+
+# ------------------------------------------------------------------------------
 # Command line
 # ------------------------------------------------------------------------------
 
@@ -569,6 +676,10 @@ RIPPLE_RECORD_US = 60
 
 
 def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if argv[:1] == ["records"]:
+        return records(argv[1:])
+
     parser = argparse.ArgumentParser(prog="python3 -m zebret.model",
                                      description="Fit the model to block runs and check it against them")
     parser.add_argument("--circuit", required=True)
