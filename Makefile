@@ -16,7 +16,8 @@ JOBS ?= $(shell python3 -c "import os; gib = os.sysconf('SC_PAGE_SIZE') * os.sys
 export TMPDIR := /tmp
 
 .PHONY: all build layouts layout-png retention-typical test unit rtl-test signoff pending \
-        operating-points trim-extremes line-codes corner-crossings retention-glitch standby-current array-check timing clean
+        operating-points trim-extremes line-codes corner-crossings retention-glitch standby-current array-check timing \
+        model-trim-sweep model-ripple clean
 
 # ------------------------------------------------------------------------------
 # Main job: retention at the typical corner
@@ -136,6 +137,22 @@ timing: build
 	scripts/record_run.sh runs/run_times.txt \
 	  "$(SIGNOFF) sim -j $(RUN_JOBS) $(CONFIG) retention --corner tt --at pattern=0" \
 	  "$(SIGNOFF) sim -j $(RUN_JOBS) $(CONFIG) trim --corner ss --samples 2"
+
+# Model records, each on parameters from a model bench run at its corner
+MODEL_CORNERS := tt ss ff sf fs
+MODEL_OUT     := build/model
+
+# Full 16x16 trim-code sweep of the cell bias on the model at each corner
+model-trim-sweep: build $(PYTHON)
+	scripts/record_run.sh runs/model_trim_sweep.md \
+	  "$(SIGNOFF) sim -j $(RUN_JOBS) $(CONFIG) model --corner tt,ss,ff,sf,fs --out $(MODEL_OUT)" \
+	  $(foreach corner,$(MODEL_CORNERS),"$(PYTHON) -m zebret.model records sweep --params $(MODEL_OUT)/spec/model/$(corner)/zebret_params.svh --out $(MODEL_OUT)/sweep_$(corner)")
+
+# 1 ms of 100 kHz supply ripple on the model, against the bench's short record
+model-ripple: build $(PYTHON)
+	scripts/record_run.sh runs/model_ripple.md \
+	  "$(SIGNOFF) sim -j $(RUN_JOBS) $(CONFIG) model --corner tt,ss,ff,sf,fs --out $(MODEL_OUT)" \
+	  $(foreach corner,$(MODEL_CORNERS),"$(PYTHON) -m zebret.model records ripple --params $(MODEL_OUT)/spec/model/$(corner)/zebret_params.svh --out $(MODEL_OUT)/ripple_$(corner) --length-us 1000 --short-us 60")
 
 clean:
 	rm -rf build
