@@ -169,8 +169,10 @@ Recorded runs outside CI write their output under runs/, failures included:
 a 20 ns low pulse on SLEEP in RETAIN, judged by the rows of
 signoff/glitch/zebret.toml), `make standby-current` (supply current in RETAIN
 against standby at full rails, clock stopped and running, split by block,
-judged by the rows of signoff/standby/zebret.toml), `make trim-extremes`, `make array-check` and `make
-layout-png` (the pictures of the drawn leaves in doc/).
+judged by the rows of signoff/standby/zebret.toml), `make trim-extremes`, `make array-check`,
+`make model-trim-sweep` (the cell bias over all 256 code pairs on the model at
+each corner), `make model-ripple` (1 ms of 100 kHz supply ripple on the model
+at each corner) and `make layout-png` (the pictures of the drawn leaves in doc/).
 
 The Python packages are listed in requirements.txt, and make installs them into
 build/venv. The simulations need ngspice 45, Yosys with read_slang, Icarus
@@ -190,9 +192,10 @@ The folders are used as follows.
 | layout/ | Magic Tcl scripts of the drawn core, built into build/layout by make |
 | spice/ | the levels above the leaves: bitcell_array, array, regulators, zebret |
 | rtl/ | the sleep sequencer in SystemVerilog |
+| model/ | the real-number SystemVerilog model of the rails, its Icarus benches and its typical-corner parameters |
 | scripts/ | sequencer synthesis and its netlist writer, written array state, layout pictures, run recorder |
-| benches/ | ngspice decks of the sign-off benches, and the trim circuit |
-| zebret/ | the trim procedure and the rail plot |
+| benches/ | ngspice decks of the sign-off benches, and the circuits of the trim procedure and the model bench |
+| zebret/ | the trim procedure, the model bench and the rail plot |
 | tests/ | unit tests, the sequencer testbench, and test inputs and planted faults in tests/cases/ |
 | signoff/ | the locked limits, the macro's configuration, one configuration of kind analog for each drawn leaf, the corner crossings (signoff/crossings, run outside CI) and the open items |
 | doc/ | design review and design notes |
