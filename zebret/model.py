@@ -289,7 +289,10 @@ def read_blocks(table, marks, vdd):
         raise MeasurementError(f"the bias is not on after reg_en rises (vbn {vbn_final:.3f} V)")
     ready = settle_time(time_us, table["vbn"], marks["enable"], marks["entry"], vbn_final, 0.05 * vbn_final)
 
-    # sleep entry, halfway from the full rails to the sleep rails
+    # Sleep entry is fitted at the halfway crossing from the full rails. VM
+    # falls at the bleed's slew at first, so the model's last millivolts come
+    # sooner than the transistors' (within 10 mV after about 1.8 us at tt on
+    # the model, about 5 us on transistors).
     entry_vm = crossing_time(time_us, table["vm"], marks["entry"], marks["stop"], (vdd + vm_sleep) / 2)
     entry_vsl = crossing_time(time_us, table["vsl"], marks["entry"], marks["stop"], vsl_sleep / 2)
 
