@@ -28,3 +28,7 @@ The real-number model is not in this tree yet. The sequencer bench was run in a 
 tests/cases/faults/sw_on_from_synchronised_latch.patch was applied to a copy of rtl/sleep_sequencer.sv, and `benches/sequencer/run.sh COPY MODEL_DIR` was run on it with the same model files. The bench closed with `failures = 6` of 68 checks: the switches did not close when SLEEP fell, with or without the clock, nor on the least SLEEP low width of 2 ns, and the rails were not full 200 ns after SLEEP fell. The fault was not run through `signoff run`, whose fault check needs the model in the tree.
 
 The four other patches of tests/cases/sequencer were run through the model bench in the same way. latch_never_cleared gave 18 failures, and latch_set_unqualified, settle_15_cycles and unused_to_retain gave none, because the model bench sends no runt pulse, counts no cycle of SETTLE and never reaches an unused state code. `make rtl-test` therefore stays as it is.
+
+## 4 Model bench with the model in the tree
+
+After the model was merged (commit 3c1e9b6, 2026-12-25), `signoff sim signoff/zebret.toml sequencer --corner tt --out /tmp/lead/seq` printed checks 68 and failures 0, and the row sequencer_bench was met. The planted fault sw_on_from_synchronised_latch, applied with `patch` to a copy of rtl/sleep_sequencer.sv and run as `SIGNOFF_DIR=/tmp/lead/fcopy/run benches/sequencer/run.sh /tmp/lead/fcopy/sleep_sequencer.sv`, closed with failures 5 of 68 checks (the switches did not close on SLEEP low without the clock, nor on the least low width), so the bench catches it with the generated typical parameters as well. The fault's run through `signoff run` is part of the next clean-clone run.
