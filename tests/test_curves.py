@@ -4,7 +4,7 @@
 
 import pytest
 
-from zebret.curves import CurveError, read_columns, read_standby, worst_run
+from zebret.curves import CurveError, read_columns, read_standby, read_sweep, worst_run
 
 
 def write_run(folder, name, snm):
@@ -69,3 +69,29 @@ def test_standby_record_garbled(tmp_path):
     record.write_text("no lines\n")
     with pytest.raises(CurveError):
         read_standby(record)
+
+
+def sweep_text(corner, rows=16, codes=16):
+    lines = [f"$ python -m zebret.model records sweep --params build/model/spec/model/{corner}/zebret_params.svh"]
+    for sl in range(rows):
+        values = " ".join(f"{800 + 5 * (vm - 8) - 5 * (sl - 8):.2f}" for vm in range(codes))
+        lines.append(f"bias_mv sl={sl:2d}: {values}")
+    return "\n".join(lines) + "\n"
+
+
+def test_sweep_known_answer(tmp_path):
+    record = tmp_path / "sweep.md"
+    record.write_text(sweep_text("tt") + sweep_text("ss"))
+    sweeps = read_sweep(record)
+    assert sorted(sweeps) == ["ss", "tt"]
+    assert sweeps["tt"][8][8] == pytest.approx(800)
+    assert sweeps["tt"][0][15] == pytest.approx(875)
+    assert sweeps["tt"][15][0] == pytest.approx(725)
+
+
+@pytest.mark.parametrize("text", [sweep_text("tt", rows=15), sweep_text("tt", codes=15), "nothing\n"])
+def test_short_sweep_fails(tmp_path, text):
+    record = tmp_path / "sweep.md"
+    record.write_text(text)
+    with pytest.raises(CurveError):
+        read_sweep(record)

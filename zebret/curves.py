@@ -92,6 +92,34 @@ def read_standby(record):
     return rows
 
 
+SWEEP_COMMAND = re.compile(r"^\$ .*records sweep .*/model/(\w+)/zebret_params\.svh")
+SWEEP_LINE = re.compile(r"^bias_mv sl=\s*(\d+):((?:\s+" + NUMBER + r")+)\s*$")
+
+
+def read_sweep(record):
+    """Model trim sweeps of a record: {corner: 16 x 16 biases in mV, indexed [sl][vm]}."""
+    sweeps = {}
+    corner = None
+    for line in pathlib.Path(record).read_text().split("\n"):
+        command = SWEEP_COMMAND.match(line)
+        if command:
+            corner = command.group(1)
+            sweeps[corner] = {}
+            continue
+        row = SWEEP_LINE.match(line)
+        if row and corner is not None:
+            values = [float(word) for word in row.group(2).split()]
+            if len(values) != 16:
+                raise CurveError(f"{record}: {corner} sl={row.group(1)} has {len(values)} codes")
+            sweeps[corner][int(row.group(1))] = values
+    for corner, rows in sweeps.items():
+        if sorted(rows) != list(range(16)):
+            raise CurveError(f"{record}: {corner} holds {len(rows)} of 16 footer codes")
+    if not sweeps:
+        raise CurveError(f"{record}: no sweep")
+    return {corner: [rows[code] for code in range(16)] for corner, rows in sweeps.items()}
+
+
 # ------------------------------------------------------------------------------
 # Plots
 # ------------------------------------------------------------------------------
@@ -152,7 +180,9 @@ def plot_loops(folder, png, pin="20p"):
 
 
 def plot_butterfly(folder, png, figure_name="hold_snm_mv"):
-    runs = [path.parent for path in sorted(pathlib.Path(folder).glob("*/butterfly.txt"))]
+    # The floor row's runs (vm_level set) hold the cell at 0.67 V, not 0.77 V.
+    runs = [path.parent for path in sorted(pathlib.Path(folder).glob("*/butterfly.txt"))
+            if "vm_level" not in path.parent.name]
     run, value = worst_run(runs, figure_name)
     columns = read_columns(run / "butterfly.txt", "v-sweep")
     pyplot = _pyplot()
@@ -188,7 +218,25 @@ def plot_standby(record, png):
     figure.savefig(png)
 
 
-PLOTS = {"supply": plot_supply, "loops": plot_loops, "butterfly": plot_butterfly, "standby": plot_standby}
+def plot_trim(record, png):
+    sweeps = read_sweep(record)
+    pyplot = _pyplot()
+    figure, (header, footer) = pyplot.subplots(1, 2, figsize=(8, 3.5), dpi=100, sharey=True)
+    codes = list(range(16))
+    for corner, bias in sweeps.items():
+        header.plot(codes, bias[8], marker=".", linewidth=1, label=corner)
+        footer.plot(codes, [bias[code][8] for code in codes], marker=".", linewidth=1, label=corner)
+    header.set_xlabel("TRIM_VM code (TRIM_SL 8)")
+    footer.set_xlabel("TRIM_SL code (TRIM_VM 8)")
+    header.set_ylabel("cell bias (mV)")
+    for axes in (header, footer):
+        axes.grid(True, linewidth=0.3)
+    header.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(png)
+
+
+PLOTS = {"supply": plot_supply, "loops": plot_loops, "butterfly": plot_butterfly, "standby": plot_standby, "trim": plot_trim}
 
 
 def main(argv=None):

@@ -14,6 +14,10 @@ bias generator, the trim ladder and both regulators are drawn in Magic, and
 every sign-off row simulates them from their extraction. The macro is meant for a low-power radio that keeps
 its packet buffer through the sleeps between beacons.
 
+The datasheet (doc/datasheet.rst) gives the ports, operating conditions, the
+sleep sequence with its timing, every characteristic with its run, the trim
+procedure, the supply current, the layout of the core and the main curves.
+
 ## 1 Block diagram
 
 The macro holds five analog blocks and one logic block.
@@ -115,8 +119,17 @@ The sequencer's reset test on the Yosys netlist leaves no output unknown,
 and the stock OpenROAD flow routes that netlist (59 cells) with no violation,
 with worst slacks of 76.831 ns for setup and 0.093 ns for hold over the slow
 and fast corners with a 5% derate (runs/sequencer_views.md, commit 3d9f723).
-The sequencer's bench around the model passed its 68 checks only in a copy
-holding the model's first cut, because the model is not in this tree yet.
+The sequencer's bench around the real-number model passes its 68 checks, and
+catches the planted fault that takes sw_on from the synchronised latch with 5
+failures (runs/sequencer_views.md, section 4).
+
+The real-number model (model/zebret.sv) matches the transistor cell bias
+within 4.51 mV at every corner (sf worst) at trim codes, supplies and a load
+current that were not used to fit it, against the 10 mV of model_agreement.
+Its rejection of 100 kHz supply ripple is 28.04 dB at ss and 30.42 to 32.70 dB
+at the other corners, so the 30 dB stretch row is missed at ss. The planted
+fault that crosses two header trim bits at the ladder moves the model's error
+to 14.91 mV at tt (runs/model.md, commit 65133f5).
 
 ### Standby against retention
 
@@ -206,5 +219,5 @@ The folders are used as follows.
 | zebret/ | the trim procedure, the model bench, the rail plot and the datasheet's curves and table |
 | tests/ | unit tests, the sequencer testbench, and test inputs and planted faults in tests/cases/ |
 | signoff/ | the locked limits, the macro's configuration, one configuration of kind analog for each drawn leaf, the corner crossings (signoff/crossings, run outside CI) and the open items |
-| doc/ | design review and design notes |
+| doc/ | datasheet, design review and design notes |
 | runs/ | records of runs made outside CI |
