@@ -377,6 +377,30 @@ configuration that judges DRC, LVS and extraction.
 ==================
 
 The noise of the cell bias in RETAIN is an estimate from a small-signal
-.noise analysis at the retention operating point. ngspice has no periodic
-noise analysis, and the loops are linearised, so the figure is an estimate
-and not a measurement.
+.noise analysis of the regulators, the written array and the switches at the
+retention operating point, with the clock stopped (benches/noise.sp). ngspice
+has no periodic noise analysis and the loops are linearised, so the figures
+below are estimates and not measurements. They come from ``make bias-noise``
+(runs/bias_noise.md, commit 5f450ae).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Corner
+     - Density at 1 kHz
+     - Density at 1 MHz
+     - Total, 1 Hz to 100 MHz
+   * - tt, 27 C, 1.80 V
+     - 479 nV/rtHz
+     - 123 nV/rtHz
+     - 263 uV rms
+   * - ff, 125 C, 1.98 V
+     - 544 nV/rtHz
+     - 158 nV/rtHz
+     - 323 uV rms
+
+The estimate at ss is not given. There the operating point, taken with the
+sparse solver that .noise needs, left the array's cells unresolved, so the
+circuit analysed was not the one in retention. Against the 80 mV hold margin
+floor, a noise of a few hundred microvolts is negligible.
