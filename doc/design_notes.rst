@@ -435,3 +435,37 @@ A clean-clone run lost four retention runs to the memory limit.
    15 GB, and the kernel ended four retention runs. Nothing else may run
    beside a clean-clone CI run; the four runs were made again alone
    (runs/retention_rerun.md).
+
+5 Model, sequencer views and datasheet
+======================================
+
+The model fits its rails without the array.
+   An operating point of the written array can settle cells at q = qb, so the
+   model bench takes the rails at its fitting and check codes from the
+   regulators and bleed alone, and brings the array in one transient from the
+   written state (sleep, wake, entry, currents and the center check). The
+   center held by the array agrees with the regulators' figure within 0.1 mV
+   at tt (runs/model.md).
+
+The model's entry settles sooner than the transistors.
+   Entry is fitted as one time constant at the rails' halfway crossing, so the
+   model is within 10 mV of its rails about 1.8 us after switch release at tt,
+   where the transistors take about 5 us. The sequencer bench checks the
+   rails after 3 us in RETAIN, which both reach.
+
+Ripple rejection at ss is short of the stretch row.
+   The header loop's gain at 100 kHz is lowest at ss and -40 C, and the model
+   gives 28.04 dB there against 30 dB (30.42 to 32.70 dB at the other
+   corners). No change was made to the loops for a row that gates nothing.
+
+The sequencer bench around the model is blind to three RTL slips.
+   A runt pulse on SLEEP, a SETTLE count of 15 and an unused state code do not
+   show in the rails of the model, so the bench caught two of the five
+   planted RTL bugs. The RTL testbench (make rtl-test), which catches all
+   five, stays in CI beside it.
+
+The noise bench loses the array at ss.
+   .noise refuses KLU, and with the sparse solver the operating-point
+   transient at ss and -40 C left every cell at q = qb (about 0.69 V on both
+   nodes), though the rails sat at 794 mV. A shorter step did not help. The
+   datasheet gives the estimate at tt and ff only.
