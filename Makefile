@@ -15,7 +15,7 @@ JOBS ?= $(shell python3 -c "import os; gib = os.sysconf('SC_PAGE_SIZE') * os.sys
 
 export TMPDIR := /tmp
 
-.PHONY: all build layouts layout-png retention-typical test unit rtl-test signoff pending \
+.PHONY: all build netlists layouts layout-png retention-typical test unit rtl-test signoff pending \
         operating-points trim-extremes line-codes corner-crossings retention-glitch standby-current array-check timing clean
 
 # ------------------------------------------------------------------------------
@@ -41,7 +41,28 @@ $(PYTHON): requirements.txt
 	$(VENV)/bin/python -m pip install -q -r requirements.txt
 	@touch $@
 
-build: $(SEQ_NET) build/spice/array_written.inc layouts
+build: netlists $(SEQ_NET) build/spice/array_written.inc layouts
+
+# Leaf netlists from the xschem schematics
+# xschem keeps its settings under HOME/.xschem, so it gets a HOME of its own
+# inside build/, which CI's empty HOME lacks. Each netlist is written as a
+# subcircuit in the port order of the schematic's own symbol.
+XSCHEMRC    := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+XSCHEM_HOME := build/xschem/home
+CELL_NETS   := $(patsubst xschem/%.sch,build/spice/cells/%.spice,$(wildcard xschem/*.sch))
+
+netlists: $(CELL_NETS)
+
+build/spice/cells/%.spice: xschem/%.sch xschem/%.sym
+	@mkdir -p build/spice/cells $(XSCHEM_HOME)/.xschem
+	@rm -f $@
+	HOME=$(CURDIR)/$(XSCHEM_HOME) xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
+	  -o build/spice/cells -N $*.spice $< > build/xschem/$*.log 2>&1 || { cat build/xschem/$*.log; exit 1; }
+	@grep -q '^\.subckt $* ' $@ || { echo "$@ holds no subcircuit $*"; rm -f $@; exit 1; }
+	@# xschem leaves out an instance whose symbol it cannot find, and says nothing
+	@drawn=$$(grep '^C ' $< | grep -cv '^C {\(iopin\|ipin\|opin\|lab_pin\)\.sym}'); \
+	  netlisted=$$(grep -c '^[Xx]' $@); \
+	  test $$drawn -eq $$netlisted || { echo "$@ holds $$netlisted of the $$drawn instances in $<"; rm -f $@; exit 1; }
 
 build/spice/array_written.inc: scripts/array_state.py
 	python3 scripts/array_state.py build/spice
