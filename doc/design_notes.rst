@@ -12,11 +12,11 @@ Zebret design notes
 The plan's departures are listed first, because each changes what a reader of
 the architecture would expect to find.
 
-Leaf cells are hand-written SPICE, not xschem.
-   Every leaf is one subcircuit in spice/cells/, with the reason for each size
-   beside the device. The reasons read better as comments on the device lines
-   than as schematic text, and the drawn core will be matched against the same
-   netlists. There is no xschem/ folder.
+Leaf schematics are placed devices joined by net labels, with no wires.
+   The eleven schematics in xschem/ were written once from the former
+   hand-written leaf netlists with a short script, and each group's reasons
+   stand as text above its devices. make netlists them into build/spice/cells,
+   and the drawn core is matched against those netlists.
 
 The header Miller capacitor is about 0.7 pF, not 1.5 pF.
    The 100 kohm pin resistor and the bleed load the VM rail, so the pass stage
@@ -29,7 +29,7 @@ Each sense port drives the diode side of its OTA.
    The pass stage inverts, so the loop is negative only when the rail returns
    to the OTA's non-inverting side. The port names are unchanged.
 
-The trim ladder's 240 resistor lines and the bitcell array's 256 instance
+The trim ladder's 240 resistors and the bitcell array's 256 instance
 lines were written once with a short loop and are kept by hand.
    Neither file is regenerated, so no generator is kept beside them.
 

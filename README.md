@@ -160,7 +160,7 @@ Two commands serve the project.
 
 | Command | What it does |
 |---|---|
-| `make` | Builds the sequencer netlist, the drawn core and the project's Python environment, and runs the retention bench at the typical corner with the checkerboard. It prints the bit errors and the least cell bias, and draws VDD, VM and VSL through one sleep into build/retention_rails.png. It exits non-zero when a row of that run is missed. |
+| `make` | Builds the leaf netlists from the schematics, the sequencer netlist, the drawn core and the project's Python environment, and runs the retention bench at the typical corner with the checkerboard. It prints the bit errors and the least cell bias, and draws VDD, VM and VSL through one sleep into build/retention_rails.png. It exits non-zero when a row of that run is missed. |
 | `make test` | Runs CI: the unit tests, the sequencer test on the RTL and on the synthesised netlist with its planted bugs, `signoff run` on each configuration in signoff/, and the list of open items in signoff/pending. |
 
 Recorded runs outside CI write their output under runs/, failures included:
@@ -186,7 +186,7 @@ The folders are used as follows.
 
 | Folder | Contents |
 |---|---|
-| spice/cells/ | leaf cells, one hand-written subcircuit a file |
+| xschem/ | leaf cells, one schematic and symbol each, netlisted into build/spice/cells by make |
 | layout/ | Magic Tcl scripts of the drawn core, built into build/layout by make |
 | spice/ | the levels above the leaves: bitcell_array, array, regulators, zebret |
 | rtl/ | the sleep sequencer in SystemVerilog |
