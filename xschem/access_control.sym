@@ -8,37 +8,37 @@ V {}
 S {}
 E {}
 B 4 -80 -20 80 220 {}
-B 5 -82.5 -2.5 -77.5 2.5 {name=VDD dir=inout sim_pinnumber=1}
+B 5 -102.5 -2.5 -97.5 2.5 {name=VDD dir=inout sim_pinnumber=1}
 L 4 -100 0 -80 0 {}
 T {VDD} -75 -6 0 0 0.2 0.2 {}
-B 5 -82.5 17.5 -77.5 22.5 {name=VSS dir=inout sim_pinnumber=2}
+B 5 -102.5 17.5 -97.5 22.5 {name=VSS dir=inout sim_pinnumber=2}
 L 4 -100 20 -80 20 {}
 T {VSS} -75 14 0 0 0.2 0.2 {}
-B 5 -82.5 37.5 -77.5 42.5 {name=CLK dir=inout sim_pinnumber=3}
+B 5 -102.5 37.5 -97.5 42.5 {name=CLK dir=inout sim_pinnumber=3}
 L 4 -100 40 -80 40 {}
 T {CLK} -75 34 0 0 0.2 0.2 {}
-B 5 -82.5 57.5 -77.5 62.5 {name=CE dir=inout sim_pinnumber=4}
+B 5 -102.5 57.5 -97.5 62.5 {name=CE dir=inout sim_pinnumber=4}
 L 4 -100 60 -80 60 {}
 T {CE} -75 54 0 0 0.2 0.2 {}
-B 5 -82.5 77.5 -77.5 82.5 {name=WE dir=inout sim_pinnumber=5}
+B 5 -102.5 77.5 -97.5 82.5 {name=WE dir=inout sim_pinnumber=5}
 L 4 -100 80 -80 80 {}
 T {WE} -75 74 0 0 0.2 0.2 {}
-B 5 -82.5 97.5 -77.5 102.5 {name=iso dir=inout sim_pinnumber=6}
+B 5 -102.5 97.5 -97.5 102.5 {name=iso dir=inout sim_pinnumber=6}
 L 4 -100 100 -80 100 {}
 T {iso} -75 94 0 0 0.2 0.2 {}
-B 5 -82.5 117.5 -77.5 122.5 {name=wlen dir=inout sim_pinnumber=7}
+B 5 -102.5 117.5 -97.5 122.5 {name=wlen dir=inout sim_pinnumber=7}
 L 4 -100 120 -80 120 {}
 T {wlen} -75 114 0 0 0.2 0.2 {}
-B 5 -82.5 137.5 -77.5 142.5 {name=pchg_b dir=inout sim_pinnumber=8}
+B 5 -102.5 137.5 -97.5 142.5 {name=pchg_b dir=inout sim_pinnumber=8}
 L 4 -100 140 -80 140 {}
 T {pchg_b} -75 134 0 0 0.2 0.2 {}
-B 5 -82.5 157.5 -77.5 162.5 {name=saen dir=inout sim_pinnumber=9}
+B 5 -102.5 157.5 -97.5 162.5 {name=saen dir=inout sim_pinnumber=9}
 L 4 -100 160 -80 160 {}
 T {saen} -75 154 0 0 0.2 0.2 {}
-B 5 -82.5 177.5 -77.5 182.5 {name=wen dir=inout sim_pinnumber=10}
+B 5 -102.5 177.5 -97.5 182.5 {name=wen dir=inout sim_pinnumber=10}
 L 4 -100 180 -80 180 {}
 T {wen} -75 174 0 0 0.2 0.2 {}
-B 5 -82.5 197.5 -77.5 202.5 {name=iso_pins dir=inout sim_pinnumber=11}
+B 5 -102.5 197.5 -97.5 202.5 {name=iso_pins dir=inout sim_pinnumber=11}
 L 4 -100 200 -80 200 {}
 T {iso_pins} -75 194 0 0 0.2 0.2 {}
 T {@symname} -60 225 0 0 0.3 0.3 {}

@@ -8,22 +8,22 @@ V {}
 S {}
 E {}
 B 4 -80 -20 80 120 {}
-B 5 -82.5 -2.5 -77.5 2.5 {name=bl dir=inout sim_pinnumber=1}
+B 5 -102.5 -2.5 -97.5 2.5 {name=bl dir=inout sim_pinnumber=1}
 L 4 -100 0 -80 0 {}
 T {bl} -75 -6 0 0 0.2 0.2 {}
-B 5 -82.5 17.5 -77.5 22.5 {name=blb dir=inout sim_pinnumber=2}
+B 5 -102.5 17.5 -97.5 22.5 {name=blb dir=inout sim_pinnumber=2}
 L 4 -100 20 -80 20 {}
 T {blb} -75 14 0 0 0.2 0.2 {}
-B 5 -82.5 37.5 -77.5 42.5 {name=wl dir=inout sim_pinnumber=3}
+B 5 -102.5 37.5 -97.5 42.5 {name=wl dir=inout sim_pinnumber=3}
 L 4 -100 40 -80 40 {}
 T {wl} -75 34 0 0 0.2 0.2 {}
-B 5 -82.5 57.5 -77.5 62.5 {name=vm dir=inout sim_pinnumber=4}
+B 5 -102.5 57.5 -97.5 62.5 {name=vm dir=inout sim_pinnumber=4}
 L 4 -100 60 -80 60 {}
 T {vm} -75 54 0 0 0.2 0.2 {}
-B 5 -82.5 77.5 -77.5 82.5 {name=vsl dir=inout sim_pinnumber=5}
+B 5 -102.5 77.5 -97.5 82.5 {name=vsl dir=inout sim_pinnumber=5}
 L 4 -100 80 -80 80 {}
 T {vsl} -75 74 0 0 0.2 0.2 {}
-B 5 -82.5 97.5 -77.5 102.5 {name=VSS dir=inout sim_pinnumber=6}
+B 5 -102.5 97.5 -97.5 102.5 {name=VSS dir=inout sim_pinnumber=6}
 L 4 -100 100 -80 100 {}
 T {VSS} -75 94 0 0 0.2 0.2 {}
 T {@symname} -60 125 0 0 0.3 0.3 {}

@@ -8,16 +8,16 @@ V {}
 S {}
 E {}
 B 4 -80 -20 80 80 {}
-B 5 -82.5 -2.5 -77.5 2.5 {name=VDD dir=inout sim_pinnumber=1}
+B 5 -102.5 -2.5 -97.5 2.5 {name=VDD dir=inout sim_pinnumber=1}
 L 4 -100 0 -80 0 {}
 T {VDD} -75 -6 0 0 0.2 0.2 {}
-B 5 -82.5 17.5 -77.5 22.5 {name=pchg_b dir=inout sim_pinnumber=2}
+B 5 -102.5 17.5 -97.5 22.5 {name=pchg_b dir=inout sim_pinnumber=2}
 L 4 -100 20 -80 20 {}
 T {pchg_b} -75 14 0 0 0.2 0.2 {}
-B 5 -82.5 37.5 -77.5 42.5 {name=bl dir=inout sim_pinnumber=3}
+B 5 -102.5 37.5 -97.5 42.5 {name=bl dir=inout sim_pinnumber=3}
 L 4 -100 40 -80 40 {}
 T {bl} -75 34 0 0 0.2 0.2 {}
-B 5 -82.5 57.5 -77.5 62.5 {name=blb dir=inout sim_pinnumber=4}
+B 5 -102.5 57.5 -97.5 62.5 {name=blb dir=inout sim_pinnumber=4}
 L 4 -100 60 -80 60 {}
 T {blb} -75 54 0 0 0.2 0.2 {}
 T {@symname} -60 85 0 0 0.3 0.3 {}
