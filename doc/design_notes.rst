@@ -435,3 +435,17 @@ A clean-clone run lost four retention runs to the memory limit.
    15 GB, and the kernel ended four retention runs. Nothing else may run
    beside a clean-clone CI run; the four runs were made again alone
    (runs/retention_rerun.md).
+
+Diffusion resistance from the kit's transistor symbols.
+   The kit's xschem symbols set nrd and nrs to 0.29/W, and the models' own
+   default, which the former netlists and Magic's extraction get, is 0.14/W.
+   Either value, or 0, moved the stability bench's header margin at tt by up
+   to 0.6 degrees, because a rail that settles from a transient lands a little
+   differently. Every transistor of the leaf schematics sets 0.14/W, so the
+   schematic, the extraction and the former figures agree
+   (runs/xschem_leaves.md).
+
+xschem drops an instance whose symbol it cannot find.
+   It writes the netlist and exits with status 0. The netlist rule counts the
+   instances of the schematic against the devices of the netlist and fails on
+   a difference.

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {write_driver    Bitline pull-downs from latched data} 0 -200 0 0 0.6 0.6 {}
-T {nrd and nrs are 0 on every transistor, as in the Magic extraction of the drawn cells} 0 -170 0 0 0.25 0.25 {}
+T {nrd and nrs are 0.14/W on every transistor, the models' own default, which the extraction of the drawn cells gets too} 0 -170 0 0 0.25 0.25 {}
 C {iopin.sym} -400 0 0 1 {name=p1 lab=VDD}
 C {iopin.sym} -400 40 0 1 {name=p2 lab=VSS}
 C {iopin.sym} -400 80 0 1 {name=p3 lab=wen}
@@ -30,12 +30,12 @@ C {lab_pin.sym} 280 460 0 0 {name=l7 sig_type=std_logic lab=wen}
 C {lab_pin.sym} 400 440 0 1 {name=l8 sig_type=std_logic lab=pull_blb}
 T {pull-downs} 0 640 0 0 0.4 0.4 {}
 T {discharge the bitline in under 1 ns and overpower a pull-up through the access device} 0 660 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 40 740 0 0 {name=pull_bl W=2.0 L=0.15 nf=1 mult=1 model=nfet_01v8 nrd=0 nrs=0 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 40 740 0 0 {name=pull_bl W=2.0 L=0.15 nf=1 mult=1 model=nfet_01v8 nrd='0.14/W' nrs='0.14/W' spiceprefix=X}
 C {lab_pin.sym} 60 710 0 1 {name=l9 sig_type=std_logic lab=bl}
 C {lab_pin.sym} 20 740 0 0 {name=l10 sig_type=std_logic lab=pull_bl}
 C {lab_pin.sym} 60 770 0 1 {name=l11 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 60 740 0 1 {name=l12 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 340 740 0 0 {name=pull_blb W=2.0 L=0.15 nf=1 mult=1 model=nfet_01v8 nrd=0 nrs=0 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 340 740 0 0 {name=pull_blb W=2.0 L=0.15 nf=1 mult=1 model=nfet_01v8 nrd='0.14/W' nrs='0.14/W' spiceprefix=X}
 C {lab_pin.sym} 360 710 0 1 {name=l13 sig_type=std_logic lab=blb}
 C {lab_pin.sym} 320 740 0 0 {name=l14 sig_type=std_logic lab=pull_blb}
 C {lab_pin.sym} 360 770 0 1 {name=l15 sig_type=std_logic lab=VSS}
