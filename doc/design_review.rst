@@ -313,8 +313,9 @@ with the run that made them.
    * - FC-19
      - The leaves are not xschem schematics
      - medium
-     - pending key xschem_leaves
-     - open, listed in signoff/pending
+     - eleven schematics under xschem/, netlisted into build/ by make
+     - LVS of the four drawn leaves, and every tt figure of five benches
+       equal before and after (runs/xschem_leaves.md)
 
 5 Findings of the drawn-core review
 ===================================
