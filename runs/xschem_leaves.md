@@ -52,6 +52,9 @@ uniquely" for each.
 | footer_regulator | PASS | match | 8996.64 | 578.89 | vsl_alone 295.953 mV |
 | header_regulator | PASS | match | 7091.65 | 456.20 | vm_alone 1092.9 mV |
 
+The same four runs on commit 9e91c19, with the former netlists, gave the same
+verdicts and the same figures.
+
 ## 3 Benches at tt
 
 Each bench was run as `signoff sim -j 2 signoff/zebret.toml BENCH --corner tt
@@ -78,9 +81,26 @@ Two earlier versions of the schematics were run through the stability bench
 at tt. With nrd and nrs at 0 (commit 44d7cb2), the header margin at no added
 load was 71.449 deg against 72.0491, and the footer margin 75.2039 deg
 against 75.3864. The other benches of section 3 moved by at most 1.1e-4 of
-each figure, except line's settling_uv at 27 C (1.1 against 1.2 uV).
+each figure, except line's settling_uv at 27 C (1.1 against 1.2 uV). With the
+kit's symbol default of 0.29/W (commit 4ba40f6, `signoff sim -j 1
+signoff/zebret.toml stability --corner tt --at iload=0`), the header margin
+was 71.3976 deg and the footer margin 75.165 deg. A stability run with that
+netlist at 20 uA was stopped after 5 minutes, twice the usual time, and gave
+no figure. Both values moved the rails' operating point by about 0.4 mV,
+which the transient start of the bench carries into the margins. The
+committed 0.14/W gives the former figures exactly.
 
-## 5 Time
+## 5 Planted fault
+
+The fault footer_switch_gate now patches xschem/sleep_switches.sch and
+rebuilds the netlists with `make netlists`. Applied by hand to a copy of
+commit aa8f2fa, with `make netlists` and then `signoff sim -j 1
+signoff/zebret.toml startup --corner tt`, startup_vsl missed with 0.3295 mV
+against at least 260 mV at -40 C (0.5013 mV at 125 C), while the other rows
+of the bench were met. The fault was not run through `signoff run` at every
+corner.
+
+## 6 Time
 
 The eleven netlists take 0.93 s of wall time and 0.8 s of CPU from a clean
 build (0.52 s user, 0.28 s system), about 0.013 CPU-minutes of CI, and a full
