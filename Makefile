@@ -58,7 +58,8 @@ build/spice/cells/%.spice: xschem/%.sch xschem/%.sym
 	@rm -f $@
 	HOME=$(CURDIR)/$(XSCHEM_HOME) xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
 	  -o build/spice/cells -N $*.spice $< > build/xschem/$*.log 2>&1 || { cat build/xschem/$*.log; exit 1; }
-	@grep -q '^\.subckt $* ' $@ || { echo "$@ holds no subcircuit $*"; rm -f $@; exit 1; }
+	@ports=$$(sed -n 's/^B 5 .*{name=\([^ }]*\).*/\1/p' xschem/$*.sym | tr '\n' ' '); \
+	  grep -q "^\.subckt $* $$ports*$$" $@ || { echo "$@ holds no subcircuit $* with the ports of xschem/$*.sym"; rm -f $@; exit 1; }
 	@# xschem leaves out an instance whose symbol it cannot find, and says nothing
 	@drawn=$$(grep '^C ' $< | grep -cv '^C {\(iopin\|ipin\|opin\|lab_pin\)\.sym}'); \
 	  netlisted=$$(grep -c '^[Xx]' $@); \
