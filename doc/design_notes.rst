@@ -12,11 +12,11 @@ Zebret design notes
 The plan's departures are listed first, because each changes what a reader of
 the architecture would expect to find.
 
-Leaf cells are hand-written SPICE, not xschem.
-   Every leaf is one subcircuit in spice/cells/, with the reason for each size
-   beside the device. The reasons read better as comments on the device lines
-   than as schematic text, and the drawn core will be matched against the same
-   netlists. There is no xschem/ folder.
+Leaf schematics are placed devices joined by net labels, with no wires.
+   The eleven schematics in xschem/ were written once from the former
+   hand-written leaf netlists with a short script, and each group's reasons
+   stand as text above its devices. make netlists them into build/spice/cells,
+   and the drawn core is matched against those netlists.
 
 The header Miller capacitor is about 0.7 pF, not 1.5 pF.
    The 100 kohm pin resistor and the bleed load the VM rail, so the pass stage
@@ -29,7 +29,7 @@ Each sense port drives the diode side of its OTA.
    The pass stage inverts, so the loop is negative only when the rail returns
    to the OTA's non-inverting side. The port names are unchanged.
 
-The trim ladder's 240 resistor lines and the bitcell array's 256 instance
+The trim ladder's 240 resistors and the bitcell array's 256 instance
 lines were written once with a short loop and are kept by hand.
    Neither file is regenerated, so no generator is kept beside them.
 
@@ -129,7 +129,7 @@ Cell bias undershoot after switch release.
    switch release.
 
 3 Corners, mismatch and the drawn core
-======================================
+=============================================
 
 Rail benches settled at the array's metastable point.
    An operating point of the regulators with the array, started from zero,
@@ -436,8 +436,9 @@ A clean-clone run lost four retention runs to the memory limit.
    beside a clean-clone CI run; the four runs were made again alone
    (runs/retention_rerun.md).
 
-5 Model, sequencer views and datasheet
-======================================
+5 Model, views, leaf schematics and datasheet
+===============================
+
 
 The model fits its rails without the array.
    An operating point of the written array can settle cells at q = qb, so the
@@ -469,3 +470,17 @@ The noise bench loses the array at ss.
    transient at ss and -40 C left every cell at q = qb (about 0.69 V on both
    nodes), though the rails sat at 794 mV. A shorter step did not help. The
    datasheet gives the estimate at tt and ff only.
+=======
+Diffusion resistance from the kit's transistor symbols.
+   The kit's xschem symbols set nrd and nrs to 0.29/W, and the models' own
+   default, which the former netlists and Magic's extraction get, is 0.14/W.
+   Either value, or 0, moved the stability bench's header margin at tt by up
+   to 0.6 degrees, because a rail that settles from a transient lands a little
+   differently. Every transistor of the leaf schematics sets 0.14/W, so the
+   schematic, the extraction and the former figures agree
+   (runs/xschem_leaves.md).
+
+xschem drops an instance whose symbol it cannot find.
+   It writes the netlist and exits with status 0. The netlist rule counts the
+   instances of the schematic against the devices of the netlist and fails on
+   a difference.
