@@ -129,7 +129,7 @@ Cell bias undershoot after switch release.
    switch release.
 
 3 Corners, mismatch and the drawn core
-=============================================
+======================================
 
 Rail benches settled at the array's metastable point.
    An operating point of the regulators with the array, started from zero,
@@ -437,8 +437,7 @@ A clean-clone run lost four retention runs to the memory limit.
    (runs/retention_rerun.md).
 
 5 Model, views, leaf schematics and datasheet
-===============================
-
+=============================================
 
 The model fits its rails without the array.
    An operating point of the written array can settle cells at q = qb, so the
@@ -470,7 +469,7 @@ The noise bench loses the array at ss.
    transient at ss and -40 C left every cell at q = qb (about 0.69 V on both
    nodes), though the rails sat at 794 mV. A shorter step did not help. The
    datasheet gives the estimate at tt and ff only.
-=======
+
 Diffusion resistance from the kit's transistor symbols.
    The kit's xschem symbols set nrd and nrs to 0.29/W, and the models' own
    default, which the former netlists and Magic's extraction get, is 0.14/W.
