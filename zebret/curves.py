@@ -11,7 +11,7 @@ import sys
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
-class CurveError(Exception):
+class CurveError(ValueError):
     pass
 
 
@@ -131,6 +131,15 @@ def _pyplot():
     return pyplot
 
 
+def _finish(figure, axes, png, xlabel, ylabel, legend_size=7):
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
+    axes.grid(True, linewidth=0.3)
+    axes.legend(fontsize=legend_size)
+    figure.tight_layout()
+    figure.savefig(png)
+
+
 def plot_supply(folder, png):
     runs = sorted(pathlib.Path(folder).glob("*/bias.txt"))
     if not runs:
@@ -189,14 +198,9 @@ def plot_butterfly(folder, png, figure_name="hold_snm_mv"):
     figure, axes = pyplot.subplots(figsize=(4, 4), dpi=100)
     axes.plot(columns["q_by_q"], columns["qb_by_q"], linewidth=1, label="q forced")
     axes.plot(columns["v(xcell.q)"], columns["v(xcell.qb)"], linewidth=1, label="qb forced")
-    axes.set_xlabel("q (V)")
-    axes.set_ylabel("qb (V)")
     axes.set_title(f"{run.name}, SNM {value:.1f} mV", fontsize=8)
     axes.set_aspect("equal")
-    axes.grid(True, linewidth=0.3)
-    axes.legend(fontsize=7)
-    figure.tight_layout()
-    figure.savefig(png)
+    _finish(figure, axes, png, "q (V)", "qb (V)")
 
 
 def plot_standby(record, png):
@@ -210,12 +214,7 @@ def plot_standby(record, png):
     for corner, temp in CORNER_TEMP.items():
         axes.annotate(corner, (temp, 0), xycoords=("data", "axes fraction"), xytext=(0, 4),
                       textcoords="offset points", ha="center", fontsize=7)
-    axes.set_xlabel("temperature (C)")
-    axes.set_ylabel("VDD + VREF current (uA)")
-    axes.grid(True, linewidth=0.3)
-    axes.legend(fontsize=7)
-    figure.tight_layout()
-    figure.savefig(png)
+    _finish(figure, axes, png, "temperature (C)", "VDD + VREF current (uA)")
 
 
 def plot_trim(record, png):

@@ -7,25 +7,12 @@ import argparse
 import pathlib
 import sys
 
+from zebret.curves import read_columns
+
 
 def read_rails(path):
     """Columns of a wrdata file with one time scale: {name: [values]}."""
-    lines = pathlib.Path(path).read_text().split("\n")
-    names = lines[0].split()
-    if len(names) < 2 or names[0] != "time":
-        raise ValueError(f"{path}: the first line names no columns")
-    columns = {name: [] for name in names}
-    for number, line in enumerate(lines[1:], start=2):
-        words = line.split()
-        if not words:
-            continue
-        if len(words) != len(names):
-            raise ValueError(f"{path}:{number}: {len(words)} values where {len(names)} were named")
-        for name, word in zip(names, words):
-            columns[name].append(float(word))
-    if not columns["time"]:
-        raise ValueError(f"{path}: no samples")
-    return columns
+    return read_columns(path, "time")
 
 
 def main(argv=None):
