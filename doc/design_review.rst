@@ -32,8 +32,9 @@ change and was run; *planned* names where it will be added.
        and the registered enables hold for the whole cycle
      - retention bench writes its last row on the ISOLATE edge (iso rises
        at 1750.8 ns, the last write edge) and reads it after wake, every
-       corner in CI (covered); pulse-width check in the sequencer bench
-       (planned with the self-checking bench)
+       corner in CI (covered); the sequencer bench around the model gives
+       SLEEP a 2 ns low pulse in RETAIN and checks a whole wake (covered,
+       runs/sequencer_views.md)
    * - DR-2
      - Header OTA starved at 1.62 V with a pfet_01v8 mirror; footer tail
        starved with a pfet_01v8 input pair
@@ -406,3 +407,68 @@ names its fix and the row, test or recorded run that covers it.
        in the ci_time reason of signoff/pending, and the run is held to 360
        CPU-minutes and 80 minutes on 8 cores
      - runs/ci_time.md (open in signoff/pending)
+
+6 Findings while building the model and views
+==============================================
+
+The model, the sequencer's views and the leaf schematics were built after the
+drawn core, and each was run against the circuits it describes. Each finding
+below names its fix and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, status
+   * - MV-1
+     - A model fitted at trim codes 0, 8 and 15 alone cannot see two trim
+       bits crossed at the ladder, which keep those codes' taps
+     - medium
+     - model_agreement is judged at codes that were not fitted (3 and 11
+       crossed, at both supply ends, and 11 and 11 with 20 uA)
+     - planted fault ladder_bits_crossed, 14.91 mV at tt against 10 mV
+       (runs/model.md; every corner in CI)
+   * - MV-2
+     - The sequencer bench around the model misses a runt SLEEP pulse, a
+       SETTLE of 15 cycles and an unused state code, which leave the rails
+       unchanged
+     - low
+     - the RTL testbench, which catches all five planted RTL bugs, stays in
+       CI beside the bench around the model
+     - make rtl-test (covered); runs/sequencer_views.md
+   * - MV-3
+     - Ripple rejection of 28.04 dB at ss against the 30 dB stretch row
+     - low
+     - none yet; the row gates nothing
+     - runs/model.md (open in signoff/pending)
+   * - MV-4
+     - xschem writes a netlist without an instance whose symbol it cannot
+       find, and exits 0
+     - medium
+     - the netlist rule counts the schematic's instances against the
+       netlist's devices and fails on a difference
+     - make netlists in every build (covered)
+   * - MV-5
+     - The kit's transistor symbols set nrd and nrs to 0.29/W, which moved
+       the header margin at tt by up to 0.6 degrees against the former
+       netlists and the extraction
+     - low
+     - every transistor of the leaf schematics sets 0.14/W, the models'
+       default that the extraction also gets
+     - runs/xschem_leaves.md, 182 nominal figures equal (covered)
+   * - MV-6
+     - The model draws no extra supply current with iso low, because the
+       model bench simulates no periphery or input pins
+     - low
+     - none yet
+     - open in signoff/pending (model_iso_current)
+   * - MV-7
+     - The .noise operating point at ss leaves the array's cells unresolved
+       under the sparse solver that .noise needs
+     - low
+     - the noise estimate is stated at tt and ff only
+     - runs/bias_noise.md (open in signoff/pending)
