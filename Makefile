@@ -17,7 +17,7 @@ export TMPDIR := /tmp
 
 .PHONY: all build netlists layouts layout-png retention-typical test unit rtl-test signoff pending \
         operating-points trim-extremes line-codes corner-crossings retention-glitch standby-current bias-noise array-check timing \
-        model-trim-sweep model-ripple clean
+        model-trim-sweep model-ripple datasheet clean
 
 # ------------------------------------------------------------------------------
 # Main job: retention at the typical corner
@@ -180,6 +180,23 @@ model-ripple: build $(PYTHON)
 	scripts/record_run.sh runs/model_ripple.md \
 	  "$(SIGNOFF) sim -j $(RUN_JOBS) $(CONFIG) model --corner tt,ss,ff,sf,fs --out $(MODEL_OUT)" \
 	  $(foreach corner,$(MODEL_CORNERS),"$(PYTHON) -m zebret.model records ripple --params $(MODEL_OUT)/spec/model/$(corner)/zebret_params.svh --out $(MODEL_OUT)/ripple_$(corner) --length-us 1000 --short-us 60")
+
+# Datasheet curves and table from a sign-off run's folders (default: the last
+# make test) and from the committed standby and trim sweep records
+CURVE_RUN  ?= build/signoff/zebret/spec
+CURVE_NAME ?= the last sign-off run
+datasheet: $(PYTHON)
+	$(PYTHON) -m zebret.curves supply $(CURVE_RUN)/line doc/curve_bias_supply.png
+	$(PYTHON) -m zebret.curves loops $(CURVE_RUN)/stability doc/curve_loop_gain.png
+	$(PYTHON) -m zebret.curves butterfly $(CURVE_RUN)/snm doc/curve_butterfly.png
+	$(PYTHON) -m zebret.plot_rails $(CURVE_RUN)/retention/tt_pattern_0 doc/curve_rails.png
+	$(PYTHON) -m zebret.curves standby runs/standby_current.md doc/curve_sleep_current.png
+	$(PYTHON) -m zebret.curves trim runs/model_trim_sweep.md doc/curve_bias_trim.png
+	$(PYTHON) -m zebret.characteristics $(CURVE_RUN)/table.md signoff/zebret.toml "$(CURVE_NAME)" doc/characteristics.rst
+	for leaf in bias_generator trim_ladder footer_regulator header_regulator; do \
+	  $(PYTHON) -m zebret.characteristics $(CURVE_RUN)/../../$$leaf/spec/table.md signoff/$$leaf.toml "$(CURVE_NAME)" \
+	    doc/characteristics_$$leaf.rst --source "extracted layout" || exit 1; \
+	done
 
 clean:
 	rm -rf build

@@ -223,6 +223,18 @@ compare the real-number model with a transistor run (section 8).
 
 .. include:: characteristics.rst
 
+Each drawn leaf is also judged alone, from its extracted layout, in a
+configuration of its own that checks its DRC and LVS too. Their rows are
+given below.
+
+.. include:: characteristics_bias_generator.rst
+
+.. include:: characteristics_trim_ladder.rst
+
+.. include:: characteristics_footer_regulator.rst
+
+.. include:: characteristics_header_regulator.rst
+
 The curves below were drawn by ``python -m zebret.curves`` from the run folders
 of the run named in section 5.1.
 
@@ -340,7 +352,17 @@ The real-number SystemVerilog model (model/zebret.sv) gives VM, VSL, the
 supply current and loops_ready from VDD, both trim codes, iso, reg_en and
 sw_on. Its parameters come from block runs at the corner that it models, and
 its cell bias is compared with a transistor run at conditions that were not
-used to fit it (row model_agreement).
+used to fit it (row model_agreement). The fit uses trim codes 8 and 8 at the
+corner's supply, codes 0 and 15 crossed between the rails, and 1.70 V. The
+checks use codes 3 and 11 crossed at 1.62 and 1.98 V, codes 11 and 11 with
+20 uA between the rails, and the center held by the written array.
+
+Records too long for CI run on the model. ``make model-trim-sweep`` gives the
+bias at all 256 code pairs at each corner, with steps of 4.98 mV a footer
+code and 4.99 mV a header code at tt and no step against the code direction
+at any corner (runs/model_trim_sweep.md). ``make model-ripple`` runs 1 ms of
+100 kHz supply ripple, whose rejection equals that of the bench's 60 us record
+within 0.001 dB at every corner (runs/model_ripple.md).
 
 The sequencer is checked three ways. A self-checking testbench drives the
 model with the RTL and checks the order of iso, reg_en and switch release,

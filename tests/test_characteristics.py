@@ -71,3 +71,10 @@ def test_short_table_row_fails(tmp_path):
     (tmp_path / "table.md").write_text(TABLE + "| Broken | at most 1 |\n")
     with pytest.raises(TableError):
         read_table(tmp_path / "table.md")
+
+
+def test_source_given_for_every_row(tmp_path):
+    (tmp_path / "table.md").write_text(TABLE)
+    (tmp_path / "config.toml").write_text(CONFIG)
+    lines = characteristics(tmp_path / "table.md", tmp_path / "config.toml", "run one", "extracted layout")
+    assert {line[5] for line in lines} == {"extracted layout"}

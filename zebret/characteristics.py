@@ -77,18 +77,18 @@ def _number(value):
     return f"{float(value):.4g}"
 
 
-def characteristics(table, config, run):
+def characteristics(table, config, run, source=None):
     rows = read_rows(config)
     lines = []
     for row in read_table(table):
         if row["Row"] not in rows:
             raise TableError(f"row {row['Row']!r} is not in {config}")
         name, bench = rows[row["Row"]]
-        source = SOURCES.get(bench, "extracted core" if bench in EXTRACTED else "schematic")
+        where_from = source or SOURCES.get(bench, "extracted core" if bench in EXTRACTED else "schematic")
         distance = margin(row["Limit"], row["Worst"])
         figure = f"{_number(row['Worst'])} {row['Unit']}" if row["Worst"] else "not measured"
         lines.append([f"{row['Row']} ({name})", f"{row['Limit']} {row['Unit']}", figure,
-                      "" if distance is None else f"{distance:.4g}", row["Where"], source,
+                      "" if distance is None else f"{distance:.4g}", row["Where"], where_from,
                       row["Status"].replace(" on the schematic", ""), run])
     return lines
 
@@ -110,9 +110,10 @@ def main(argv=None):
     parser.add_argument("config", help="the configuration that the run judged")
     parser.add_argument("run", help="name of the run's record, as the datasheet cites it")
     parser.add_argument("out", help="reStructuredText table to write")
+    parser.add_argument("--source", help="what every row simulated, where the bench does not tell (a drawn leaf's own configuration)")
     args = parser.parse_args(argv)
     try:
-        lines = characteristics(args.table, args.config, args.run)
+        lines = characteristics(args.table, args.config, args.run, args.source)
     except (TableError, OSError, tomllib.TOMLDecodeError) as error:
         sys.exit(f"characteristics: {error}")
     write_rst(lines, args.out, f"python -m zebret.characteristics {args.table} {args.config} '{args.run}'")
