@@ -260,7 +260,12 @@ of the run named in section 5.1.
 5.1 Runs
 --------
 
-Each figure of this section names its run. The records are under runs/.
+The eighth run is the clean-clone sign-off run of commit 25ad29e, ``bash
+.ci/run`` with an empty HOME, from 06:16 to 07:32 UTC on 2026-12-25 (runs/
+signoff_zebret.md, eighth run). Every configuration ended in SIGNOFF PASS.
+The tables and the curves of this section were drawn from its run folders by
+``make datasheet``. The supply current and bias-against-code curves come from
+the committed records runs/standby_current.md and runs/model_trim_sweep.md.
 
 6 Supply current
 ================
