@@ -198,8 +198,8 @@ The timing of the sequence is given below, at the 10 MHz clock.
      - 200 ns or less
      - wake row, section 5
    * - SLEEP low to READY
-     - 4 to 7 cycles
-     - RTL, clock running
+     - 6 to 7 cycles
+     - RTL, clock running (two synchroniser stages, the step to WAKE and four cycles of WAKE)
 
 The least low width comes from the wake latch. Its set waits for a copy of
 SLEEP delayed by a kit delay cell (about 1.1 ns falling at ss) and then needs

@@ -57,32 +57,40 @@ Every figure below is the worst over the row's corners, samples and
 conditions. The bias generator, the trim ladder and both regulators are
 simulated from their extracted layout in every row (marked extracted), and
 the array, the sleep switches, the sequencer and the standard cells from
-their netlists. Seventh run means the clean-clone sign-off run of commit
-5ccc11e (runs/signoff_zebret.md, seventh run).
+their netlists. Eighth run means the clean-clone sign-off run of commit
+25ad29e (runs/signoff_zebret.md, eighth run), in which every configuration
+ended in SIGNOFF PASS.
 
 | Row | Limit | Figure | Margin | Worst at | Source | Run |
 |---|---|---|---|---|---|---|
-| retention, every corner, both patterns | 0 bits | 0 bits | met | every corner | extracted | seventh run |
-| retention_bias_min | 700 mV or more | 754.4 mV | 54.4 mV | ss, falling supply edge | extracted | seventh run |
-| line_regulation | 20 mV or less | 1.18 mV | 18.8 mV | sf, -40 C | extracted | seventh run |
-| trim, 40 samples | 30 mV or less | 6.17 mV | 23.8 mV | ff, -40 C | extracted | seventh run |
-| trim_spread_before (stretch) | none | 16.95 mV | | | extracted | seventh run |
-| hold_snm, 40 samples | 80 mV or more | 207.5 mV | 127.5 mV | sf, -40 C | schematic (cell) | seventh run |
-| hold_snm_floor, 0.67 V bias | 80 mV or more | 119.7 mV | 39.7 mV | sf, -40 C | schematic (cell) | seventh run |
-| footer_phase_margin | 50 degrees or more | 72.0 degrees | 22.0 degrees | ff, bleed only, 5 pF pin | extracted | seventh run |
-| header_phase_margin | 50 degrees or more | 64.0 degrees | 14.0 degrees | ff, bleed only, 5 pF pin | extracted | seventh run |
-| bias_startup | 1 us or less | 0.019 us | 0.98 us | ss, -40 C | extracted | seventh run |
-| wake | 20 mV or less | 0.47 mV | 19.5 mV | ss | extracted | seventh run |
-| sleep_current | 10 uA or less | 6.47 uA | 3.53 uA | tt | extracted | seventh run |
-| sleep_current_hot (stretch) | 20 uA or less | 9.34 uA | 10.66 uA | ff | extracted | seventh run |
-| sleep_entry_bias | 700 mV or more | 777.3 mV | 77.3 mV | tt | extracted | seventh run |
-| wake_entry_bias | 700 mV or more | 732.3 mV | 32.3 mV | ss | extracted | seventh run |
-| loop_headroom | 0 mV or more above 4kT/q + 50 mV | 15.0 mV | 15.0 mV | ff, 1.62 V, codes 0 | extracted | seventh run |
-| vm_hot_error | 3 mV or less | 2.69 mV | 0.31 mV | ff, 125 C | extracted | seventh run |
-| vsl_hot_error | 3 mV or less | 0.22 mV | 2.78 mV | ff, 125 C | extracted | seventh run |
-| bias_reference | 45 to 130 mV | 57.6 to 96.7 mV | 12.6 mV | ss, -40 C | extracted | seventh run |
-| array_rw | 0 bits | 0 bits | met | tt | schematic | seventh run |
-| unresolved cells in line, stability, trim and the operating points | 0 | 0 | met | every point | extracted | seventh run |
+| retention, every corner, both patterns | 0 bits | 0 bits | met | every corner | extracted | eighth run |
+| retention_bias_min | 700 mV or more | 754.4 mV | 54.4 mV | ss, falling supply edge | extracted | eighth run |
+| line_regulation | 20 mV or less | 1.18 mV | 18.8 mV | sf, -40 C | extracted | eighth run |
+| trim, 40 samples | 30 mV or less | 6.17 mV | 23.8 mV | ff, -40 C | extracted | eighth run |
+| trim_spread_before (stretch) | none | 16.95 mV | | | extracted | eighth run |
+| hold_snm, 40 samples | 80 mV or more | 207.5 mV | 127.5 mV | sf, -40 C | schematic (cell) | eighth run |
+| hold_snm_floor, 0.67 V bias | 80 mV or more | 119.7 mV | 39.7 mV | sf, -40 C | schematic (cell) | eighth run |
+| footer_phase_margin | 50 degrees or more | 72.0 degrees | 22.0 degrees | ff, bleed only, 5 pF pin | extracted | eighth run |
+| header_phase_margin | 50 degrees or more | 64.0 degrees | 14.0 degrees | ff, bleed only, 5 pF pin | extracted | eighth run |
+| bias_startup | 1 us or less | 0.019 us | 0.98 us | ss, -40 C | extracted | eighth run |
+| wake | 20 mV or less | 0.47 mV | 19.5 mV | ss | extracted | eighth run |
+| sleep_current | 10 uA or less | 6.47 uA | 3.53 uA | tt | extracted | eighth run |
+| sleep_current_hot (stretch) | 20 uA or less | 9.34 uA | 10.66 uA | ff | extracted | eighth run |
+| sleep_entry_bias | 700 mV or more | 777.3 mV | 77.3 mV | tt | extracted | eighth run |
+| wake_entry_bias | 700 mV or more | 732.3 mV | 32.3 mV | ss | extracted | eighth run |
+| loop_headroom | 0 mV or more above 4kT/q + 50 mV | 15.0 mV | 15.0 mV | ff, 1.62 V, codes 0 | extracted | eighth run |
+| vm_hot_error | 3 mV or less | 2.69 mV | 0.31 mV | ff, 125 C | extracted | eighth run |
+| vsl_hot_error | 3 mV or less | 0.22 mV | 2.78 mV | ff, 125 C | extracted | eighth run |
+| bias_reference | 45 to 130 mV | 57.6 to 96.7 mV | 12.6 mV | ss, -40 C | extracted | eighth run |
+| array_rw | 0 bits | 0 bits | met | tt | schematic | eighth run |
+| unresolved cells in line, stability, trim and the operating points | 0 | 0 | met | every point | extracted | eighth run |
+| model_agreement | 10 mV or less | 4.51 mV | 5.49 mV | sf | model against extracted core | eighth run |
+| ripple_rejection (stretch) | 30 dB or more | 28.04 dB | missed by 1.96 dB | ss | model | eighth run |
+| sequencer_bench | 0 failures | 0 of 68 checks | met | | RTL with the model | eighth run |
+| sequencer_reset | 0 unknown outputs | 0 | met | | gate netlist | eighth run |
+| sequencer_routing | 0 violations | 0 | met | | routed layout | eighth run |
+| sequencer_setup_slack, 5% derate | 0 ns or more | 76.83 ns | 76.83 ns | slow | routed layout | eighth run |
+| sequencer_hold_slack, 5% derate | 0 ns or more | 0.093 ns | 0.093 ns | fast | routed layout | eighth run |
 
 The header was repaired for the stated pin range (doc/design_notes.rst,
 section 4). The stability bench runs each loop at 5 pF and at 20 pF on the
@@ -113,7 +121,7 @@ SETTLE and the bias after the second entry at 775.6 mV or more.
 The sequencer's tests pass on the RTL (237 checks) and on the Yosys netlist
 (226 checks) and catch each of the five planted bugs. The four drawn leaves
 each end in SIGNOFF PASS in their own configuration, and the planted layout
-fault kick_via_missing is caught by LVS (seventh run).
+fault kick_via_missing is caught by LVS (eighth run).
 
 The sequencer's reset test on the Yosys netlist leaves no output unknown,
 and the stock OpenROAD flow routes that netlist (59 cells) with no violation,
@@ -192,7 +200,7 @@ against standby at full rails, clock stopped and running, split by block,
 judged by the rows of signoff/standby/zebret.toml), `make trim-extremes`, `make array-check`,
 `make model-trim-sweep` (the cell bias over all 256 code pairs on the model at
 each corner), `make model-ripple` (1 ms of 100 kHz supply ripple on the model
-at each corner) and `make layout-png` (the pictures of the drawn leaves in doc/).
+at each corner), `make bias-noise` (the .noise estimate of the cell bias at tt, ss and ff) and `make layout-png` (the pictures of the drawn leaves in doc/). `make datasheet` draws the datasheet's curves and tables into doc/ from the run folders of the last `make test`, or of the run that CURVE_RUN names.
 
 The Python packages are listed in requirements.txt, and make installs them into
 build/venv. The simulations need ngspice 45, Yosys with read_slang, Icarus

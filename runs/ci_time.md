@@ -232,3 +232,50 @@ bound it, with little to spare. The stability bench's start at full load
 CPU-minutes in the sixth run, which shared the machine). The retention runs
 took 151.0 CPU-minutes with five jobs sharing the memory bandwidth, against
 about 130 measured alone, so the floor analysis above still stands.
+
+## Eighth run
+
+The eighth clean-clone run, of commit 25ad29e, ran from 06:16 to 07:32 UTC on
+2026-12-25 with five jobs and nothing else on the machine, and exited 0 with
+SIGNOFF PASS on every configuration (runs/signoff_zebret.md, eighth run).
+This time the whole of `bash .ci/run` was run under `/usr/bin/time -v`, which
+adds up the CPU time of every process that the run started and waited for.
+
+| Measure | Figure |
+|---|---|
+| Wall time | 4,545 s (75.7 minutes) |
+| User time | 19,975.4 s |
+| System time | 815.5 s |
+| CPU time, user and system | 20,790.9 s (346.5 minutes) |
+| Largest resident set of one process | 2.86 GiB |
+
+By the run folders' timestamps, as in the runs above, its benches took the
+times below. These are the wall times of single-threaded runs that shared
+the machine's memory bandwidth, so they add up to more than the CPU time
+that the benches used.
+
+| Bench | Runs | Minutes by timestamps | Longest run, minutes |
+|---|---|---|---|
+| retention | 10 | 142.3 | 15.3 |
+| trim | 600 | 115.8 | 0.3 |
+| stability | 10 | 30.4 | 3.5 |
+| sleep | 2 | 16.1 | 8.2 |
+| wake | 1 | 8.2 | 8.3 |
+| array_rw | 1 | 5.7 | 5.7 |
+| line | 15 | 5.7 | 0.5 |
+| regulators_op | 20 | 5.0 | 0.4 |
+| snm | 800 | 4.3 | under 0.1 |
+| startup | 10 | 4.1 | 0.5 |
+| model | 5 | 2.2 | 0.6 |
+| sequencer_flow | 1 | 1.1 | 1.1 |
+| sequencer, sequencer_reset | 2 | under 0.1 | under 0.1 |
+| all benches | 1,477 | 340.9 | |
+
+The three planted faults took 179 s of wall time, with the startup bench
+rerun at every corner and temperature, the model bench at every corner after
+the ladder's layout was rebuilt, and the sequencer bench once. The whole run
+used 346.5 CPU-minutes and 75.7 minutes, within the 360 CPU-minutes and 80
+minutes that bound it. The model, the sequencer's three benches and the two
+new faults fit because the figure of 353 CPU-minutes given for the seventh
+run was read from timestamps, which count a run's waits for memory as CPU
+time; the eighth run's figure is the first measured CPU time of a whole run.

@@ -340,3 +340,76 @@ sequencer test passed 237 and 226 checks and caught all five planted bugs,
 the four leaves ended in SIGNOFF PASS, and zebret ended in SIGNOFF OPEN with
 spec 32 of 38 items passed and only the six pending model and sequencer rows
 open. Its table.md has the same figures as the seventh run's.
+
+
+## Eighth run, with the model, the sequencer's views and the leaf schematics
+
+`bash .ci/run` ran on a clean clone of commit 25ad29e with an empty HOME and
+a copy of shared/ beside it, from 06:16 to 07:32 UTC on 2026-12-25, with five
+jobs and nothing else running on the machine, under `/usr/bin/time -v`. It
+exited 0 in 4,545 s, and every configuration ended in SIGNOFF PASS: zebret
+with spec 40 of 40 items, lock and faults passed, and the four drawn leaves
+with their DRC, LVS, extraction and rows. The three planted faults were
+caught: sw_on_from_synchronised_latch by sequencer_bench (5 failed checks),
+ladder_bits_crossed by model_agreement (14.905 to 14.958 mV at every corner
+against 10 mV) and footer_switch_gate, now a patch to the sleep switches'
+schematic, by startup_vsl (0.30 to 0.60 mV at every point against at least
+260 mV). The unit tests gave 121 passed, and the sequencer test passed 237
+(RTL) and 226 (gates) checks and caught all five planted bugs. The stretch
+row ripple_rejection was missed at ss (28.04 dB against 30 dB), which gates
+nothing and stands in signoff/pending. signoff noted again that the
+stability bench's operating point converged only by ngspice's transient
+fallback, which is the bench's own start (runs/stability_start_trials.md).
+The table below is the run's build/signoff/zebret/spec/table.md, copied
+unchanged.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Retention, checkerboard and inverse, typical corner | at most 0 | 0 | bits | tt pattern=0 | 0 | 0 | met on the schematic |
+| Retention, checkerboard and inverse, every corner | at most 0 | 0 | bits | tt pattern=0 | 0 | 0 | met on the schematic |
+| Cell bias change over 1.62 to 1.98 V | at most 20 | 1.1822 | mV | sf temp=-40 | 0.6453 | 1.1822 | met on the schematic |
+| Cell bias error from 0.80 V after trim | at most 30 | 6.171 | mV | ff temp=-40 sample 19 | 0.003 | 6.171 | met on the schematic |
+| Cell bias error from 0.80 V before trim | no limit | 8.88 | mV | tt temp=-40 sample 1 | 0.015 | 16.952 | measured on the schematic (stretch) |
+| Hold SNM at a 0.77 V cell bias | at least 80 | 207.54 | mV | sf temp=-40 sample 18 | 207.54 | 341.86 | met on the schematic |
+| Footer loop phase margin | at least 50 | 72.007 | deg | ff iload=0 | 72.007 | 85.572 | met on the schematic |
+| Header loop phase margin | at least 50 | 63.999 | deg | ff iload=0 | 63.999 | 122.99 | met on the schematic |
+| Bias start-up time from regulator enable | at most 1 | 0.019387 | us | ss temp=-40 | 0.008002 | 0.019387 | met on the schematic |
+| Rail error 200 ns after sleep exit | at most 20 | 0.47 | mV | ss | 0.47 | 0.47 | met on the schematic |
+| Sleep current, VDD and VREF together | at most 10 | 6.4679 | uA | tt | 6.4679 | 6.4679 | met on the schematic |
+| Sleep current at fast, 125 C and 1.98 V | at most 20 | 9.3407 | uA | ff | 9.3407 | 9.3407 | met on the schematic (stretch) |
+| Model cell bias against transistors | at most 10 | 4.5083 | mV | sf | 2.4953 | 4.5083 | met on the schematic |
+| Rejection of 100 kHz supply ripple in the cell bias | at least 30 | 28.04 | dB | ss | 28.04 | 32.7 | missed on the schematic (stretch) |
+| Sequencer self-checking bench around the model | at most 0 | 0 | checks | tt | 0 | 0 | met |
+| Sequencer outputs unknown after reset | at most 0 | 0 | outputs | tt | 0 | 0 | met |
+| Sequencer routing violations | at most 0 | 0 | violations | tt | 0 | 0 | met |
+| Sequencer worst setup slack, slow and fast, 5% derate | at least 0 | 76.831 | ns | tt | 76.831 | 76.831 | met |
+| Sequencer worst hold slack, slow and fast, 5% derate | at least 0 | 0.093 | ns | tt | 0.093 | 0.093 | met |
+| Least cell bias from switch release to wake | at least 700 | 754.45 | mV | ss pattern=0 | 754.45 | 773.58 | met on the schematic |
+| Settled cell bias just before wake, retention bench | at least 700, at most 900 | 790.09 | mV | fs pattern=0 | 790.09 | 798.02 | met on the schematic |
+| Settled cell bias just before wake, sleep bench | at least 700, at most 900 | 795.45 | mV | tt | 795.45 | 795.45 | met on the schematic |
+| Settled cell bias just before wake, wake bench | at least 700, at most 900 | 794.09 | mV | ss | 794.09 | 794.09 | met on the schematic |
+| Least cell bias from switch release, sleep entry | at least 700 | 777.26 | mV | tt | 777.26 | 777.26 | met on the schematic |
+| Least cell bias from switch release, slow corner | at least 700 | 732.31 | mV | ss | 732.31 | 732.31 | met on the schematic |
+| Cells unresolved in the line bench | at most 0 | 0 | cells | tt temp=-40 | 0 | 0 | met on the schematic |
+| Cells unresolved at the stability operating point | at most 0 | 0 | cells | tt iload=0 | 0 | 0 | met on the schematic |
+| Cells unresolved in any trim measurement | at most 0 | 0 | cells | tt temp=-40 sample 1 | 0 | 0 | met on the schematic |
+| Cells unresolved in the model bench's array transient | at most 0 | 0 | cells | tt | 0 | 0 | met on the schematic |
+| Cells unresolved at the loop operating points | at most 0 | 0 | cells | tt trim_sl=0 trim_vm=0 vdd=1.62 | 0 | 0 | met on the schematic |
+| Least saturation margin of the loop devices above 4kT/q + 50 mV | at least 0 | 15.043 | mV | ff trim_sl=0 trim_vm=0 vdd=1.62 | 15.043 | 139.62 | met on the schematic |
+| Cell bias error from 0.80 V after trim, in microvolts | at most 30000 | 6171 | uV | ff temp=-40 sample 19 | 3 | 6171 | met on the schematic |
+| Cell bias change over 1.62 to 1.98 V, in microvolts | at most 20000 | 1182.2 | uV | sf temp=-40 | 645.3 | 1182.2 | met on the schematic |
+| Model cell bias against transistors, in microvolts | at most 10000 | 4508.3 | uV | sf | 2495.3 | 4508.3 | met on the schematic |
+| VM from its reference over the supply range, hot fast corner | at most 3000 | 2692.1 | uV | ff temp=125 | 2692.1 | 2692.1 | met on the schematic |
+| VSL from its reference over the supply range, hot fast corner | at most 3000 | 215.58 | uV | ff temp=125 | 215.58 | 215.58 | met on the schematic |
+| Drop across the bias resistor after start-up | at least 45, at most 130 | 57.594 | mV | ss temp=-40 | 57.594 | 96.651 | met on the schematic |
+| VM after start-up and switch release | at least 1060, at most 1140 | 1095.1 | mV | fs temp=125 | 1095.1 | 1097.9 | met on the schematic |
+| VSL after start-up and switch release | at least 260, at most 340 | 302.18 | mV | fs temp=-40 | 299.81 | 302.18 | met on the schematic |
+| Hold SNM at a 0.67 V cell bias | at least 80 | 119.69 | mV | sf temp=-40 vm_level=0.97 sample 18 | 119.69 | 283.2 | met on the schematic |
+| Row-keyed write and read of every row at full rails | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
+| ADDR and D level while the sleep current is measured | at least 45, at most 55 | 50.018 | % of VDD | tt | 50.018 | 50.018 | met on the schematic |
+| Rail error 200 ns after sleep exit, in microvolts | at most 20000 | 470 | uV | ss | 470 | 470 | met on the schematic |
+
+Every figure that the seventh run also measured is the same to the printed
+digit, the sampled trim and hold SNM rows included, so the leaf netlists that
+xschem now writes give the former circuits (runs/xschem_leaves.md). The
+whole run used 346.5 CPU-minutes (runs/ci_time.md, eighth run).
