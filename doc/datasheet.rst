@@ -273,7 +273,8 @@ the committed records runs/standby_current.md and runs/model_trim_sweep.md.
 In sleep the macro draws its current from VDD and, for the trim ladder, from
 VREF. The sleep rows of section 5 are measured with the clock running, as the
 specification states them. With the clock stopped, the current splits as
-below, measured by ``make standby-current`` (runs/standby_current.md) on the
+below, measured by ``make standby-current`` (runs/standby_current.md, commit
+1e5ecf1, with the regulators and array of this release) on the
 extracted regulators and the array's netlist. Standby means SLEEP held low
 with the switches closed and the regulators off.
 
