@@ -13,18 +13,21 @@ vjoin_h sense_vm  vm  0
 * ------------------------------------------------------------------------------
 * Analysis
 * ------------------------------------------------------------------------------
-* KLU breaks .noise, so the deck returns to the sparse solver. The operating
-* point is taken by a transient from the written state, as in the stability
-* bench, because gmin stepping can end at the middle of the written cells.
+* The operating point is taken with KLU by a transient from the written state,
+* as in the stability bench, because gmin stepping can end at the middle of
+* the written cells. .noise refuses KLU, and with the sparse solver that
+* transient left every cell at q = qb at ss, -40 C. So the deck switches to
+* the sparse solver only after the operating point, with the transient start
+* turned off, and the noise analysis starts from the solution already found.
 .control
 set num_threads = 1
-option sparse
 option gminsteps=0 srcsteps=0
 optran 1 0 0 200n 16u 0
 op
-set op_plot = $curplot
 let bias_mv = 1000*(v(vm) - v(vsl))
 echo "bias_mv = $&bias_mv"
+optran 0 0 0 200n 16u 0
+option sparse
 
 noise v(vm, vsl) vdd dec 20 1 100meg
 setplot noise1
@@ -41,8 +44,9 @@ setplot noise2
 let total_uv = onoise_total*1e6
 echo "noise_1hz_100mhz_uv = $&total_uv"
 
-* the cell count below reads the operating point
-setplot $op_plot
+* The cell count below reads an operating point taken again with the noise
+* analysis's solver and settings, from the state that the noise analysis left.
+op
 .endc
 
 .include ../build/spice/array_unresolved_op.inc
