@@ -409,7 +409,7 @@ The noise of the cell bias in RETAIN is an estimate from a small-signal
 retention operating point, with the clock stopped (benches/noise.sp). ngspice
 has no periodic noise analysis and the loops are linearised, so the figures
 below are estimates and not measurements. They come from ``make bias-noise``
-(runs/bias_noise.md, commit 5f450ae).
+(runs/bias_noise.md, commit ac9e8dd).
 
 .. list-table::
    :header-rows: 1
@@ -420,15 +420,17 @@ below are estimates and not measurements. They come from ``make bias-noise``
      - Density at 1 MHz
      - Total, 1 Hz to 100 MHz
    * - tt, 27 C, 1.80 V
-     - 479 nV/rtHz
+     - 480 nV/rtHz
      - 123 nV/rtHz
-     - 263 uV rms
+     - 265 uV rms
+   * - ss, -40 C, 1.62 V
+     - 436 nV/rtHz
+     - 88 nV/rtHz
+     - 250 uV rms
    * - ff, 125 C, 1.98 V
-     - 544 nV/rtHz
+     - 545 nV/rtHz
      - 158 nV/rtHz
      - 323 uV rms
 
-The estimate at ss is not given. There the operating point, taken with the
-sparse solver that .noise needs, left the array's cells unresolved, so the
-circuit analysed was not the one in retention. Against the 80 mV hold margin
-floor, a noise of a few hundred microvolts is negligible.
+Against the 80 mV hold margin floor, a noise of a few hundred microvolts is
+negligible.

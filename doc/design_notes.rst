@@ -464,11 +464,15 @@ The sequencer bench around the model is blind to three RTL slips.
    planted RTL bugs. The RTL testbench (make rtl-test), which catches all
    five, stays in CI beside it.
 
-The noise bench loses the array at ss.
+The noise bench lost the array at ss.
    .noise refuses KLU, and with the sparse solver the operating-point
    transient at ss and -40 C left every cell at q = qb (about 0.69 V on both
    nodes), though the rails sat at 794 mV. A shorter step did not help. The
-   datasheet gives the estimate at tt and ff only.
+   bench now takes the operating point with KLU, then turns the transient
+   start off and switches to the sparse solver, so the noise analysis starts
+   from the solution already found. An operating point taken again after the
+   noise analysis, with its solver and settings, leaves no cell unresolved at
+   tt, ss and ff (runs/bias_noise.md).
 
 Diffusion resistance from the kit's transistor symbols.
    The kit's xschem symbols set nrd and nrs to 0.29/W, and the models' own

@@ -470,5 +470,7 @@ below names its fix and the test or run that covers it.
      - The .noise operating point at ss leaves the array's cells unresolved
        under the sparse solver that .noise needs
      - low
-     - the noise estimate is stated at tt and ff only
-     - runs/bias_noise.md (open in signoff/pending)
+     - operating point with KLU, then the sparse solver with the transient
+       start turned off, so the noise analysis starts from that solution
+     - make bias-noise, no cell unresolved at tt, ss and ff
+       (runs/bias_noise.md, covered)
