@@ -413,3 +413,19 @@ Every figure that the seventh run also measured is the same to the printed
 digit, the sampled trim and hold SNM rows included, so the leaf netlists that
 xschem now writes give the former circuits (runs/xschem_leaves.md). The
 whole run used 346.5 CPU-minutes (runs/ci_time.md, eighth run).
+
+## The README's commands on a fresh clone, eighth run
+
+A fresh clone of commit 5938529, with an empty HOME and nothing else on the
+machine but one short noise run of 95 s, ran the README's two commands as a
+new user would, each under `/usr/bin/time -v`.
+
+| Command | Time | Exit | Result |
+|---|---|---|---|
+| `make` | 07:36 to 07:50 UTC, 13 min 50 s | 0 | retention at tt with the checkerboard, 0 bit errors, least bias 766.86 mV, settled bias 793.65 mV, rails drawn into build/retention_rails.png |
+| `make test` | 07:50 to 09:04 UTC, 74 min 14 s, 342.4 CPU-minutes | 0 | 122 unit tests passed; sequencer test 237 and 226 checks passed, 0 mutants missed; SIGNOFF PASS on bias_generator, trim_ladder, footer_regulator, header_regulator and zebret (spec 40 of 40, faults 3 of 3) |
+
+Its build/signoff/zebret/spec/table.md is identical to the eighth clean-clone
+run's table above. The commits between 25ad29e and 5938529 changed only the
+datasheet and its generators, the Makefile's datasheet target and the review
+documents.
