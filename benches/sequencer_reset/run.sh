@@ -5,22 +5,14 @@
 set -euo pipefail
 
 root=$(cd "$(dirname "$0")/../.." && pwd)
-netlist=$root/build/sequencer/sleep_sequencer.v
+netlist=$("$root/scripts/sequencer_netlist.sh" sequencer_reset)
 work=${SIGNOFF_DIR:-$root/build/sequencer/reset}
 kit_verilog=${PDK_ROOT:?PDK_ROOT is not set}/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 mkdir -p "$work"
 
-# Inputs
-# The netlist is the one the macro benches simulate, so a stale one is refused
-# rather than rebuilt behind the build's back.
-for file in "$netlist" "$kit_verilog/primitives.v" "$kit_verilog/sky130_fd_sc_hd.v"; do
-    [[ -f $file ]] || { echo "sequencer_reset: $file not found (make build)" >&2; exit 2; }
-done
-for source in rtl/sleep_sequencer.sv scripts/synth_sequencer.tcl; do
-    if [[ $root/$source -nt $netlist ]]; then
-        echo "sequencer_reset: $netlist is older than $source (make build)" >&2
-        exit 2
-    fi
+# Kit models
+for file in "$kit_verilog/primitives.v" "$kit_verilog/sky130_fd_sc_hd.v"; do
+    [[ -f $file ]] || { echo "sequencer_reset: $file not found" >&2; exit 2; }
 done
 
 # Compile and run

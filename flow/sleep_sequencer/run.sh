@@ -7,20 +7,11 @@ set -euo pipefail
 root=$(cd "$(dirname "$0")/../.." && pwd)
 here=$root/flow/sleep_sequencer
 work=${SIGNOFF_DIR:-$root/build/sequencer/flow}
-netlist=$root/build/sequencer/sleep_sequencer.v
+netlist=$("$root/scripts/sequencer_netlist.sh" sequencer_flow)
 flow=${FLOW_HOME:?FLOW_HOME is not set}
 mkdir -p "$work"
 
-# Netlist of the macro benches
-for file in "$netlist" "$flow/Makefile"; do
-    [[ -f $file ]] || { echo "sequencer_flow: $file not found (make build)" >&2; exit 2; }
-done
-for source in rtl/sleep_sequencer.sv scripts/synth_sequencer.tcl; do
-    if [[ $root/$source -nt $netlist ]]; then
-        echo "sequencer_flow: $netlist is older than $source (make build)" >&2
-        exit 2
-    fi
-done
+[[ -f $flow/Makefile ]] || { echo "sequencer_flow: $flow/Makefile not found" >&2; exit 2; }
 
 # Flow to a routed layout
 orfs=(make --no-print-directory -C "$flow" DESIGN_CONFIG="$here/config.mk" WORK_HOME="$work/orfs"
