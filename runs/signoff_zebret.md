@@ -429,3 +429,18 @@ Its build/signoff/zebret/spec/table.md is identical to the eighth clean-clone
 run's table above. The commits between 25ad29e and 5938529 changed only the
 datasheet and its generators, the Makefile's datasheet target and the review
 documents.
+
+## Fresh clone of the last code commit, partial
+
+A fresh clone of commit 14fd94f, which moves the sequencer netlist check of
+the reset test and the flow into scripts/sequencer_netlist.sh, was run with
+an empty HOME from 09:09 to 09:25 UTC on 2026-12-25. `make` exited 0 in 13
+min 25 s (retention at tt, 0 bit errors, least bias 766.86 mV). `make unit
+rtl-test` exited 0 (122 tests passed; sequencer test 237 and 226 checks, 0
+mutants missed). `signoff run` on each of the four drawn leaves ended in
+SIGNOFF PASS, and `signoff sim signoff/zebret.toml model sequencer
+sequencer_reset sequencer_flow --corner tt` met every row (model 3.236 mV,
+68 checks with no failure, no unknown output, 0 routing violations, setup
+76.831 ns, hold 0.093 ns). The whole `bash .ci/run` was not run on this
+commit, because it takes 76 minutes and the session did not have them left;
+the last whole run is the fresh clone's `make test` of commit 5938529 above.
