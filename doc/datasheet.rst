@@ -223,6 +223,9 @@ compare the real-number model with a transistor run (section 8).
 
 .. include:: characteristics.rst
 
+The sleep_current and sleep_current_hot rows are measured with the clock
+running, on standard cells without parasitics; see section 6.
+
 Each drawn leaf is also judged alone, from its extracted layout, in a
 configuration of its own that checks its DRC and LVS too. Their rows are
 given below.
@@ -302,6 +305,13 @@ with the switches closed and the regulators off.
      - 7.63 uA
      - 7.51 uA
      - 9.44 uA
+
+The 10 MHz columns and the sleep rows of section 5 simulate the kit's
+standard cells from their netlists, which hold no parasitic capacitance. The
+kit's liberty gives the sequencer's 12 flip-flops about 2.7 uA of clock
+current at 10 MHz and 1.8 V, against the 1.1 uA simulated, so each clocked
+figure is about 1.6 uA low (runs/sequencer_clock_current.md). The
+clock-stopped columns hold no clocked current and are not affected.
 
 Retention draws more current than standby at full rails at every measured
 point. The loops' own bias (bleed, both OTAs and the bias generator, about 4.1

@@ -185,9 +185,10 @@ Runt SLEEP pulses.
    sky130_fd_sc_hd__dlygate4sd3_1 (0.50 ns at tt, 0.94 to 1.03 ns at ss in
    its Liberty). At ss, -40 C and 1.62 V, low pulses of 0.658 ns or less at the
    SLEEP pin left sw_on under 7 uV and pulses of 0.683 ns or more set the latch
-   fully, in 25 ps steps, with no half-set seen. SLEEP must stay low for at
-   least 1 ns. This was one run of a scratch bench at ss only. Its record is
-   not committed, and no other corner was run.
+   fully, in 25 ps steps, with no half-set seen. This was one run of a
+   scratch bench at ss only. Its record is not committed, no other corner was
+   run, and it does not set the least SLEEP low width, which the datasheet
+   gives (section 4).
 
 Locked rows whose figure is much smaller than its limit.
    The line and wake figures are now well under a millivolt against limits of

@@ -474,3 +474,10 @@ below names its fix and the test or run that covers it.
        start turned off, so the noise analysis starts from that solution
      - make bias-noise, no cell unresolved at tt, ss and ff
        (runs/bias_noise.md, covered)
+   * - MV-8
+     - Clocked sleep figures omit cell parasitics; a no-limit row printed its
+       first value; the README gave 1 ns least SLEEP width
+     - low
+     - datasheet section 6 note; generator prints the greatest; README
+       says 2 ns
+     - tests/test_characteristics.py; runs/sequencer_clock_current.md

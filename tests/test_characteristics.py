@@ -78,3 +78,48 @@ def test_source_given_for_every_row(tmp_path):
     (tmp_path / "config.toml").write_text(CONFIG)
     lines = characteristics(tmp_path / "table.md", tmp_path / "config.toml", "run one", "extracted layout")
     assert {line[5] for line in lines} == {"extracted layout"}
+
+
+SPREAD_CONFIG = """
+[[spec]]
+name   = "trim_spread_before"
+about  = "Bias error before trim"
+figure = "trim.spread_mv"
+"""
+
+SPREAD_HEADER = """| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+"""
+
+
+# A row with no limit, its values in both orders: the first value (signoff's
+# Worst) is the least in one and the greatest in the other. The greatest is
+# printed in both, with a place only where the table gives it.
+@pytest.mark.parametrize("worst, least, greatest, place", [
+    ("8.88", "0.015", "16.952", "not given"),
+    ("16.952", "0.015", "16.952", "tt temp=-40 sample 1"),
+])
+def test_row_without_limit_gives_greatest(tmp_path, worst, least, greatest, place):
+    (tmp_path / "table.md").write_text(
+        SPREAD_HEADER + f"| Bias error before trim | no limit | {worst} | mV | tt temp=-40 sample 1 "
+                        f"| {least} | {greatest} | measured on the schematic (stretch) |\n")
+    (tmp_path / "config.toml").write_text(SPREAD_CONFIG)
+    line, = characteristics(tmp_path / "table.md", tmp_path / "config.toml", "run one")
+    assert line[1:5] == ["no limit mV", "16.95 mV", "", place]
+
+
+def test_row_without_limit_and_no_greatest_column_fails(tmp_path):
+    (tmp_path / "table.md").write_text(
+        "| Row | Limit | Worst | Unit | Where | Status |\n|---|---|---|---|---|---|\n"
+        "| Bias error before trim | no limit | 8.88 | mV | tt | measured |\n")
+    (tmp_path / "config.toml").write_text(SPREAD_CONFIG)
+    with pytest.raises(TableError):
+        characteristics(tmp_path / "table.md", tmp_path / "config.toml", "run one")
+
+
+def test_row_without_limit_and_greatest_missing_fails(tmp_path):
+    (tmp_path / "table.md").write_text(
+        SPREAD_HEADER + "| Bias error before trim | no limit | 8.88 | mV | tt |  |  | measured |\n")
+    (tmp_path / "config.toml").write_text(SPREAD_CONFIG)
+    with pytest.raises(TableError):
+        characteristics(tmp_path / "table.md", tmp_path / "config.toml", "run one")

@@ -77,6 +77,28 @@ def _number(value):
     return f"{float(value):.4g}"
 
 
+def figure_and_place(row):
+    """The figure to print and where it was found.
+
+    signoff's Worst column holds the worst value against the limit, with its
+    place in Where. A row with no limit has no worst, and that column then
+    holds its first value, so the greatest value is printed instead. The table
+    gives the place of the Worst value alone, so the greatest has a place only
+    where the two are equal."""
+    if row["Limit"].strip() not in ("no limit", ""):
+        return row["Worst"], row["Where"]
+    if "Greatest" not in row:
+        raise TableError(f"row {row['Row']!r} has no limit and the table no Greatest column")
+    greatest = row["Greatest"]
+    if greatest == "" and row["Worst"] == "":
+        return "", ""
+    if greatest == "" or row["Worst"] == "":
+        raise TableError(f"row {row['Row']!r} has a Worst or a Greatest value without the other")
+    if float(greatest) == float(row["Worst"]):
+        return greatest, row["Where"]
+    return greatest, "not given"
+
+
 def characteristics(table, config, run, source=None):
     rows = read_rows(config)
     lines = []
@@ -85,10 +107,11 @@ def characteristics(table, config, run, source=None):
             raise TableError(f"row {row['Row']!r} is not in {config}")
         name, bench = rows[row["Row"]]
         where_from = source or SOURCES.get(bench, "extracted core" if bench in EXTRACTED else "schematic")
-        distance = margin(row["Limit"], row["Worst"])
-        figure = f"{_number(row['Worst'])} {row['Unit']}" if row["Worst"] else "not measured"
+        value, place = figure_and_place(row)
+        distance = margin(row["Limit"], value)
+        figure = f"{_number(value)} {row['Unit']}" if value else "not measured"
         lines.append([f"{row['Row']} ({name})", f"{row['Limit']} {row['Unit']}", figure,
-                      "" if distance is None else f"{distance:.4g}", row["Where"], where_from,
+                      "" if distance is None else f"{distance:.4g}", place, where_from,
                       row["Status"].replace(" on the schematic", ""), run])
     return lines
 

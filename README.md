@@ -44,7 +44,7 @@ The ports are listed below. Digital ports are 1.8 V CMOS levels on VDD.
 | VM, VSL | analog output | regulated rails behind 100 kohm, for trim and test only |
 | CLK | input | access clock, also clocks the sleep sequencer |
 | RST_N | input | asynchronous reset, active low |
-| SLEEP | input | retention request, asynchronous; a low pulse must last at least 1 ns |
+| SLEEP | input | retention request, asynchronous; a low pulse must last at least 2 ns |
 | READY | output | high when the array accepts an access |
 | CE, WE | input | access enable and write enable, captured at the rising edge of CLK |
 | A[3:0] | input | row address, held while CLK is high |
@@ -74,8 +74,8 @@ ended in SIGNOFF PASS.
 | header_phase_margin | 50 degrees or more | 64.0 degrees | 14.0 degrees | ff, bleed only, 5 pF pin | extracted | eighth run |
 | bias_startup | 1 us or less | 0.019 us | 0.98 us | ss, -40 C | extracted | eighth run |
 | wake | 20 mV or less | 0.47 mV | 19.5 mV | ss | extracted | eighth run |
-| sleep_current | 10 uA or less | 6.47 uA | 3.53 uA | tt | extracted | eighth run |
-| sleep_current_hot (stretch) | 20 uA or less | 9.34 uA | 10.66 uA | ff | extracted | eighth run |
+| sleep_current | 10 uA or less | 6.47 uA | met | tt; clock running, standard cells without parasitics, see the datasheet, section 6 | extracted | eighth run |
+| sleep_current_hot (stretch) | 20 uA or less | 9.34 uA | met | ff; clock running, standard cells without parasitics, see the datasheet, section 6 | extracted | eighth run |
 | sleep_entry_bias | 700 mV or more | 777.3 mV | 77.3 mV | tt | extracted | eighth run |
 | wake_entry_bias | 700 mV or more | 732.3 mV | 32.3 mV | ss | extracted | eighth run |
 | loop_headroom | 0 mV or more above 4kT/q + 50 mV | 15.0 mV | 15.0 mV | ff, 1.62 V, codes 0 | extracted | eighth run |
@@ -147,7 +147,9 @@ current from VDD and VREF together in RETAIN and with SLEEP held low
 (switches closed, regulators off, inputs driven low), with the clock stopped
 and running at 10 MHz. Every figure is from `make standby-current`
 (runs/standby_current.md, commit 1e5ecf1, the same regulators and array as
-the final commit), on the extracted regulators and the array's netlist.
+the final commit), on the extracted regulators and the array's netlist. The
+10 MHz columns simulate the standard cells without parasitics and read low
+(the datasheet, section 6).
 
 | Point | Standby, clock stopped | Retention, clock stopped | Standby, 10 MHz | Retention, 10 MHz |
 |---|---|---|---|---|
