@@ -279,3 +279,49 @@ minutes that bound it. The model, the sequencer's three benches and the two
 new faults fit because the figure of 353 CPU-minutes given for the seventh
 run was read from timestamps, which count a run's waits for memory as CPU
 time; the eighth run's figure is the first measured CPU time of a whole run.
+
+## Ninth run
+
+The ninth clean-clone run, of commit 1f1279f, ran from 05:18 to 06:35 UTC on
+2026-12-26 with five jobs and nothing else on the machine, and exited 0 with
+SIGNOFF PASS on every configuration (runs/signoff_zebret.md, ninth run). The
+whole of `bash .ci/run` ran under `/usr/bin/time -v`, with an empty HOME and
+only PATH, PDK_ROOT and PYTHON_EXE in its environment.
+
+| Measure | Figure |
+|---|---|
+| Wall time | 4,592 s (76.5 minutes) |
+| User time | 19,927.1 s |
+| System time | 901.0 s |
+| CPU time, user and system | 20,828.1 s (347.1 minutes) |
+| Largest resident set of one process | 2.86 GiB |
+
+By the run folders' timestamps, taken as the span from a run folder's oldest
+to its newest file, its benches took the times below. The sequencer_flow
+folder holds the synthesised netlist copied from the build with its own
+time, so its span is taken from its first file written by the run (06:20:54)
+to its last (06:22:01).
+
+| Bench | Runs | Minutes by timestamps | Longest run, minutes |
+|---|---|---|---|
+| retention | 10 | 137.4 | 14.5 |
+| trim | 600 | 116.2 | 0.3 |
+| stability | 10 | 33.6 | 3.9 |
+| sleep | 2 | 14.3 | 7.2 |
+| wake | 1 | 7.4 | 7.4 |
+| line | 15 | 5.7 | 0.4 |
+| array_rw | 1 | 5.3 | 5.3 |
+| regulators_op | 20 | 5.3 | 0.4 |
+| snm | 800 | 5.3 | under 0.1 |
+| startup | 10 | 3.9 | 0.4 |
+| model | 5 | 1.8 | 0.4 |
+| sequencer_flow | 1 | 1.1 | 1.1 |
+| sequencer, sequencer_reset | 2 | under 0.1 | under 0.1 |
+| all benches | 1,477 | 337.4 | |
+
+The three planted faults took 248 s of wall time. Since the eighth run no
+circuit, limit or sign-off configuration changed; the commits between changed
+the documents and their generators, the noise bench outside CI, and moved the
+sequencer netlist check into one script. The whole run used 347.1
+CPU-minutes against the eighth run's 346.5, within the 360 CPU-minutes and
+80 minutes that bound it.

@@ -444,3 +444,43 @@ sequencer_reset sequencer_flow --corner tt` met every row (model 3.236 mV,
 76.831 ns, hold 0.093 ns). The whole `bash .ci/run` was not run on this
 commit, because it takes 76 minutes and the session did not have them left;
 the last whole run is the fresh clone's `make test` of commit 5938529 above.
+
+## Ninth run, after the corrections to three documented statements
+
+`bash .ci/run` ran on a clean clone of commit 1f1279f with an empty HOME,
+only PATH, PDK_ROOT and PYTHON_EXE in its environment and a copy of shared/
+beside it, from 05:18 to 06:35 UTC on 2026-12-26, with five jobs and nothing
+else running on the machine, under `/usr/bin/time -v`. It exited 0 in 4,592
+s, and every configuration ended in SIGNOFF PASS: zebret with spec 40 of 40
+items, lock and faults 3 of 3 passed, and the four drawn leaves with their
+DRC, LVS, extraction and rows. The three planted faults were caught:
+sw_on_from_synchronised_latch by sequencer_bench (5 failed checks),
+ladder_bits_crossed by model_agreement (14.905 to 14.958 mV at every corner
+against 10 mV) and footer_switch_gate by startup_vsl (0.30 to 0.60 mV at
+every point against at least 260 mV). The unit tests gave 126 passed, and the
+sequencer test passed 237 (RTL) and 226 (gates) checks and caught all five
+planted bugs. The stretch row ripple_rejection was missed at ss (28.04 dB
+against 30 dB), which gates nothing and stands in signoff/pending. signoff
+noted again that the stability bench's operating point converged only by
+ngspice's transient fallback, which is the bench's own start
+(runs/stability_start_trials.md). The run's
+build/signoff/zebret/spec/table.md is identical, line for line, to the eighth
+run's table above (compared with diff; sha256
+e1293dfe7fdf2d513df78d0ae9f6c1cec8b5f0580b5b8276df9622b2e892d829), so it is
+not copied again. The whole run used 347.1 CPU-minutes (runs/ci_time.md,
+ninth run).
+
+## The README's commands on a fresh clone, ninth run
+
+A fresh clone of commit 1f1279f, with an empty HOME, only PATH, PDK_ROOT and
+PYTHON_EXE in its environment and nothing else on the machine, ran the
+README's two commands as a new user would, each under `/usr/bin/time -v`, on
+2026-12-26.
+
+| Command | Time | Exit | Result |
+|---|---|---|---|
+| `make` | 06:39 to 06:52 UTC, 12 min 58 s, 13.0 CPU-minutes | 0 | retention at tt with the checkerboard, 0 bit errors, least bias 766.86 mV, settled bias 793.65 mV, rails drawn into build/retention_rails.png |
+| `make test` | 06:52 to 08:08 UTC, 75 min 45 s, 349.3 CPU-minutes | 0 | 126 unit tests passed; sequencer test 237 and 226 checks passed, 0 mutants missed; SIGNOFF PASS on bias_generator, trim_ladder, footer_regulator, header_regulator and zebret (spec 40 of 40, faults 3 of 3) |
+
+Its build/signoff/zebret/spec/table.md is identical to the eighth and ninth
+clean-clone runs' tables above.
