@@ -266,9 +266,12 @@ of the run named in section 5.1.
 The eighth run is the clean-clone sign-off run of commit 25ad29e, ``bash
 .ci/run`` with an empty HOME, from 06:16 to 07:32 UTC on 2026-12-25 (runs/
 signoff_zebret.md, eighth run). Every configuration ended in SIGNOFF PASS.
-The tables and the curves of this section were drawn from its run folders by
-``make datasheet``. The supply current and bias-against-code curves come from
-the committed records runs/standby_current.md and runs/model_trim_sweep.md.
+The curves of this section were drawn from its run folders by ``make
+datasheet``. The tables were last regenerated from the folders of the ninth
+run, of commit 1f1279f, whose sign-off tables give the same rows to every
+printed digit (runs/signoff_zebret.md, ninth run). The supply current and
+bias-against-code curves come from the committed records
+runs/standby_current.md and runs/model_trim_sweep.md.
 
 6 Supply current
 ================

@@ -4,6 +4,7 @@
 """Writes the datasheet's table of characteristics from signoff's table.md."""
 
 import argparse
+import os
 import pathlib
 import re
 import sys
@@ -58,6 +59,11 @@ def read_table(path):
     return rows
 
 
+def no_limit(limit):
+    """True for the Limit cell of a row that states no limit."""
+    return limit.strip() in ("no limit", "")
+
+
 def margin(limit, worst):
     """Distance of a figure inside its limit (negative outside), or None with no limit."""
     if worst == "":
@@ -67,7 +73,7 @@ def margin(limit, worst):
     for kind, bound in re.findall(rf"at (least|most) ({NUMBER})", limit):
         distances.append(value - float(bound) if kind == "least" else float(bound) - value)
     if not distances:
-        if limit.strip() not in ("no limit", ""):
+        if not no_limit(limit):
             raise TableError(f"limit {limit!r} is not read")
         return None
     return min(distances)
@@ -85,7 +91,7 @@ def figure_and_place(row):
     holds its first value, so the greatest value is printed instead. The table
     gives the place of the Worst value alone, so the greatest has a place only
     where the two are equal."""
-    if row["Limit"].strip() not in ("no limit", ""):
+    if not no_limit(row["Limit"]):
         return row["Worst"], row["Where"]
     if "Greatest" not in row:
         raise TableError(f"row {row['Row']!r} has no limit and the table no Greatest column")
@@ -139,7 +145,10 @@ def main(argv=None):
         lines = characteristics(args.table, args.config, args.run, args.source)
     except (TableError, OSError, tomllib.TOMLDecodeError) as error:
         sys.exit(f"characteristics: {error}")
-    write_rst(lines, args.out, f"python -m zebret.characteristics {args.table} {args.config} '{args.run}'")
+    # The input is named from the working directory, the project's root under
+    # make, so that the header names no folder of the machine
+    table = os.path.relpath(args.table)
+    write_rst(lines, args.out, f"python -m zebret.characteristics {table} {args.config} '{args.run}'")
     print(f"wrote {len(lines)} rows to {args.out}")
 
 

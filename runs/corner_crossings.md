@@ -44,7 +44,7 @@ vm_hot_error: VM stands 4.08 mV below its tap at fs_hot_high, 125 C, against
 # cross_stab_record.md written by scripts/record_run.sh on 2026-12-25
 # commit: 3ab5b82
 # host: 8 cores
-$ signoff sim -j 3 signoff/crossings/zebret.toml stability --corner ss_cold_low,ff_hot_low,sf_cold_low,fs_hot_high,ff_rc_high,ss_rc_low --out /tmp/runs/cross_stab3
+$ signoff sim -j 3 signoff/crossings/zebret.toml stability --corner ss_cold_low,ff_hot_low,sf_cold_low,fs_hot_high,ff_rc_high,ss_rc_low --out build/scratch/runs/cross_stab3
 stability ss_cold_low iload=0: start_us=16, footer_ota_out_v=0.61278, footer_pass_vds_v=0.30205, header_ota_out_v=0.66462, header_pass_vds_v=0.52385, vm_v=1.0961, vsl_v=0.30205, unresolved_cells=0, footer_ugf_20p=3.0217e+05, footer_phase_20p=-99.877, header_ugf_20p=2.3275e+06, header_phase_20p=-97.7, footer_ugf_5p=3.2215e+05, footer_phase_5p=-103.22, header_ugf_5p=2.3263e+06, header_phase_5p=-98.81, footer_pm_deg=76.776, header_pm_deg=81.19, footer_gm_db=38.127, header_gm_db=26.548, footer_pm_20p_deg=80.123, footer_pm_5p_deg=76.776, header_pm_20p_deg=82.3, header_pm_5p_deg=81.19, footer_ugf_mhz=0.30217, header_ugf_mhz=2.3275, header_ugf_5p_mhz=2.3263
 stability ss_cold_low iload=2e-05: start_us=32, footer_ota_out_v=0.69505, footer_pass_vds_v=0.30282, header_ota_out_v=0.55048, header_pass_vds_v=0.52492, vm_v=1.0951, vsl_v=0.30282, unresolved_cells=0, footer_ugf_20p=3.6629e+05, footer_phase_20p=-95.047, header_ugf_20p=5.518e+06, header_phase_20p=-60.905, footer_ugf_5p=3.6882e+05, footer_phase_5p=-95.425, header_ugf_5p=5.6877e+06, header_phase_5p=-60.751, footer_pm_deg=84.575, header_pm_deg=119.09, footer_gm_db=39.267, header_gm_db=11.61, footer_pm_20p_deg=84.953, footer_pm_5p_deg=84.575, header_pm_20p_deg=119.09, header_pm_5p_deg=119.25, footer_ugf_mhz=0.36629, header_ugf_mhz=5.518, header_ugf_5p_mhz=5.6877
 stability ff_hot_low iload=0: start_us=16, footer_ota_out_v=0.34129, footer_pass_vds_v=0.2999, header_ota_out_v=1.1321, header_pass_vds_v=0.52389, vm_v=1.0961, vsl_v=0.2999, unresolved_cells=0, footer_ugf_20p=2.6329e+05, footer_phase_20p=-101.61, header_ugf_20p=1.8034e+06, header_phase_20p=-109.72, footer_ugf_5p=2.8607e+05, footer_phase_5p=-106.72, header_ugf_5p=1.7942e+06, header_phase_5p=-111.06, footer_pm_deg=73.277, header_pm_deg=68.935, footer_gm_db=31.769, header_gm_db=32.022, footer_pm_20p_deg=78.393, footer_pm_5p_deg=73.277, header_pm_20p_deg=70.278, header_pm_5p_deg=68.935, footer_ugf_mhz=0.26329, header_ugf_mhz=1.8034, header_ugf_5p_mhz=1.7942
@@ -60,7 +60,7 @@ stability ss_rc_low iload=2e-05: start_us=32, footer_ota_out_v=0.69541, footer_p
 row footer_phase_margin, met on the schematic: 72.4625 deg (at least 50) at fs_hot_high iload=0; 12 values from 72.463 to 86.318
 row header_phase_margin, met on the schematic: 67.9297 deg (at least 50) at fs_hot_high iload=0; 12 values from 67.93 to 122.89
 row stability_array_written, met on the schematic: 0 cells (at most 0) at ss_cold_low iload=0; 12 values from 0 to 0
-Not a sign-off. Schematic of sky130_fd_sc_hd__buf_2, sleep_switches, bitcell, precharge; runs in /tmp/runs/cross_stab3/spec
+Not a sign-off. Schematic of sky130_fd_sc_hd__buf_2, sleep_switches, bitcell, precharge; runs in build/scratch/runs/cross_stab3/spec
 # exit status 0, 760 s wall
 
 ## The other benches, and the 32 us stability trial
@@ -164,3 +164,5 @@ array_rw ss_rc_low: bit_errors=0, read_errors=0, stray_wordline_mv=0.45194, vm_d
 row array_rw, met on the schematic: 0 bits (at most 0) at ss_cold_low; 6 values from 0 to 0
 Not a sign-off. Schematic of sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__lpflow_inputiso0p_1, write_driver, sense_amplifier and 5 more; runs in build/signoff/zebret.sim.array_rw/spec
 # exit status 0, 709 s wall
+
+Scratch folders are given relative to the project, as build/scratch/; these runs wrote them to a scratch folder outside the project.

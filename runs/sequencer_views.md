@@ -2,7 +2,7 @@
 
 ## 1 Runs
 
-Each bench was run once with `signoff sim signoff/zebret.toml BENCH --corner tt --out /tmp/sequencer/BENCH` on 2026-12-25 at commit 3d9f723, after `make build`. CPU time is user plus system time of the whole command, taken with `/usr/bin/time`. The table below gives the figures and the verdict of each row.
+Each bench was run once with `signoff sim signoff/zebret.toml BENCH --corner tt --out build/scratch/sequencer/BENCH` on 2026-12-25 at commit 3d9f723, after `make build`. CPU time is user plus system time of the whole command, taken with `/usr/bin/time`. The table below gives the figures and the verdict of each row.
 
 | Bench | Figures | Row | Verdict | CPU time | Wall time |
 |---|---|---|---|---|---|
@@ -21,7 +21,7 @@ Together the three benches add about 1.1 CPU-minutes to CI.
 
 ## 2 Model bench
 
-The real-number model is not in this tree yet. The sequencer bench was run in a copy of commit 3d9f723 (/tmp/sequencer/merged) with model/zebret.sv and model/zebret_params_tt.svh taken from commit 17dfeb1 of the model, its first cut with placeholder typical parameters. Run in this tree, the same command exits with "model/zebret.sv not found" and prints no figure, so the row stays pending until the model is merged and the bench is run again.
+The real-number model is not in this tree yet. The sequencer bench was run in a copy of commit 3d9f723 (build/scratch/sequencer/merged) with model/zebret.sv and model/zebret_params_tt.svh taken from commit 17dfeb1 of the model, its first cut with placeholder typical parameters. Run in this tree, the same command exits with "model/zebret.sv not found" and prints no figure, so the row stays pending until the model is merged and the bench is run again.
 
 ## 3 Planted logic fault
 
@@ -31,4 +31,6 @@ The four other patches of tests/cases/sequencer were run through the model bench
 
 ## 4 Model bench with the model in the tree
 
-After the model was merged (commit 3c1e9b6, 2026-12-25), `signoff sim signoff/zebret.toml sequencer --corner tt --out /tmp/lead/seq` printed checks 68 and failures 0, and the row sequencer_bench was met. The planted fault sw_on_from_synchronised_latch, applied with `patch` to a copy of rtl/sleep_sequencer.sv and run as `SIGNOFF_DIR=/tmp/lead/fcopy/run benches/sequencer/run.sh /tmp/lead/fcopy/sleep_sequencer.sv`, closed with failures 5 of 68 checks (the switches did not close on SLEEP low without the clock, nor on the least low width), so the bench catches it with the generated typical parameters as well. The fault's run through `signoff run` is part of the next clean-clone run.
+After the model was merged (commit 3c1e9b6, 2026-12-25), `signoff sim signoff/zebret.toml sequencer --corner tt --out build/scratch/seq` printed checks 68 and failures 0, and the row sequencer_bench was met. The planted fault sw_on_from_synchronised_latch, applied with `patch` to a copy of rtl/sleep_sequencer.sv and run as `SIGNOFF_DIR=build/scratch/fcopy/run benches/sequencer/run.sh build/scratch/fcopy/sleep_sequencer.sv`, closed with failures 5 of 68 checks (the switches did not close on SLEEP low without the clock, nor on the least low width), so the bench catches it with the generated typical parameters as well. The fault's run through `signoff run` is part of the next clean-clone run.
+
+Scratch folders are given relative to the project, as build/scratch/; these runs wrote them to a scratch folder outside the project.

@@ -470,6 +470,37 @@ e1293dfe7fdf2d513df78d0ae9f6c1cec8b5f0580b5b8276df9622b2e892d829), so it is
 not copied again. The whole run used 347.1 CPU-minutes (runs/ci_time.md,
 ninth run).
 
+The eighth run's record holds no table of the four drawn leaves. The ninth
+run's leaf tables follow, each its build/signoff/NAME/spec/table.md copied
+unchanged. The datasheet's five tables of characteristics were regenerated
+from the ninth run's folders with the characteristics generator of the commit
+after 6955206; they give the same rows as the eighth run to every printed
+digit, and only the generator's header line changed.
+
+bias_generator:
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Drop across the degeneration resistors, settled after enable | at least 40, at most 130 | 57.592 | mV | ss | 57.592 | 96.65 | met |
+
+trim_ladder:
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Worst tap error against its ratio of VREF, codes 0, 8 and 15 of both trees | at most 2500 | 17.027 | uV | ff | 10.962 | 17.027 | met |
+
+footer_regulator:
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| VSL settled under the bleed load, leaf alone | at least 285, at most 315 | 295.95 | mV | ff | 295.95 | 298.76 | met |
+
+header_regulator:
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| VM settled under the bleed load, leaf alone | at least 1085, at most 1115 | 1092.9 | mV | fs | 1092.9 | 1094.9 | met |
+
 ## The README's commands on a fresh clone, ninth run
 
 A fresh clone of commit 1f1279f, with an empty HOME, only PATH, PDK_ROOT and

@@ -25,7 +25,7 @@ dd6c6b1) and run at the five sign-off corners and the six crossings, both
 load currents. The sign-off corners were run by hand, not through the record
 script, from 23:53 UTC:
 
-$ signoff sim -j 3 signoff/zebret.toml stability --out /tmp/stab5
+$ signoff sim -j 3 signoff/zebret.toml stability --out build/scratch/stab5
 stability tt iload=0: footer_ota_out_v=0.50007, footer_pass_vds_v=0.30154, header_ota_out_v=1.0494, header_pass_vds_v=0.70406, vm_v=1.0959, vsl_v=0.30154, unresolved_cells=0, footer_ugf_20p=3.062e+05, footer_phase_20p=-100.59, header_ugf_20p=2.1003e+06, header_phase_20p=-107.2, footer_ugf_5p=3.2781e+05, footer_phase_5p=-104.8, header_ugf_5p=2.091e+06, header_phase_5p=-108.55, footer_pm_deg=75.201, header_pm_deg=71.455, footer_gm_db=34.462, header_gm_db=31.163, footer_pm_20p_deg=79.406, footer_pm_5p_deg=75.201, header_pm_20p_deg=72.797, header_pm_5p_deg=71.455, footer_ugf_mhz=0.3062, header_ugf_mhz=2.1004, header_ugf_5p_mhz=2.091
 stability tt iload=2e-05: footer_ota_out_v=0.60475, footer_pass_vds_v=0.30324, header_ota_out_v=0.89556, header_pass_vds_v=0.70441, vm_v=1.0956, vsl_v=0.30324, unresolved_cells=0, footer_ugf_20p=3.8776e+05, footer_phase_20p=-94.429, header_ugf_20p=6.147e+06, header_phase_20p=-64.976, footer_ugf_5p=3.9107e+05, footer_phase_5p=-94.869, header_ugf_5p=6.0112e+06, header_phase_5p=-65.405, footer_pm_deg=85.131, header_pm_deg=114.59, footer_gm_db=34.574, header_gm_db=15.653, footer_pm_20p_deg=85.571, footer_pm_5p_deg=85.131, header_pm_20p_deg=115.02, header_pm_5p_deg=114.59, footer_ugf_mhz=0.38776, header_ugf_mhz=6.1471, header_ugf_5p_mhz=6.0112
 stability ss iload=0: footer_ota_out_v=0.60844, footer_pass_vds_v=0.30212, header_ota_out_v=0.67118, header_pass_vds_v=0.52371, vm_v=1.0963, vsl_v=0.30212, unresolved_cells=0, footer_ugf_20p=2.4381e+05, footer_phase_20p=-99.067, header_ugf_20p=1.9299e+06, header_phase_20p=-94.323, footer_ugf_5p=2.6109e+05, footer_phase_5p=-102.15, header_ugf_5p=1.9242e+06, header_phase_5p=-95.417, footer_pm_deg=77.853, header_pm_deg=84.583, footer_gm_db=40.317, header_gm_db=26.727, footer_pm_20p_deg=80.933, footer_pm_5p_deg=77.853, header_pm_20p_deg=85.677, header_pm_5p_deg=84.583, footer_ugf_mhz=0.24381, header_ugf_mhz=1.9299, header_ugf_5p_mhz=1.9242
@@ -39,7 +39,7 @@ stability fs iload=2e-05: footer_ota_out_v=0.70424, footer_pass_vds_v=0.30355, h
 row footer_phase_margin, met on the schematic: 72.0072 deg (at least 50) at ff iload=0; 10 values from 72.007 to 85.572
 row header_phase_margin, met on the schematic: 63.9604 deg (at least 50) at ff iload=0; 10 values from 63.96 to 122.99
 row stability_array_written, met on the schematic: 0 cells (at most 0) at tt iload=0; 10 values from 0 to 0
-Not a sign-off. Schematic of sky130_fd_sc_hd__buf_2, sleep_switches, bitcell, precharge; runs in /tmp/stab5/spec
+Not a sign-off. Schematic of sky130_fd_sc_hd__buf_2, sleep_switches, bitcell, precharge; runs in build/scratch/stab5/spec
 
 At the crossings the same start ran as the second command of `make
 corner-crossings RUN_JOBS=4` (runs/corner_crossings.md, commit dd6c6b1):
@@ -57,7 +57,7 @@ settles every point:
 
 A bench that took the 16 us start and, where it left any cell unresolved,
 took the 32 us start in its place, was run at ff_rc_high and sf_cold_low with
-both loads (scratch runs in /tmp/stabfb and /tmp/stabfb2 on 2026-12-25, tree
+both loads (scratch runs in build/scratch/stabfb and build/scratch/stabfb2 on 2026-12-25, tree
 at dd6c6b1 with the bench edited). The second start settled both
 full-load cases with no cell unresolved and the AC analyses ran, but a first
 start that fails leaves "Error: Transient op failed" in the log, which voids
@@ -73,7 +73,7 @@ corner and crossing. A check at the two hard crossings, both loads, run on
 2026-12-25 on the tree just before that commit, whose bench and scripts it
 commits unchanged:
 
-$ signoff sim -j 3 signoff/crossings/zebret.toml stability --corner ff_rc_high,sf_cold_low --out /tmp/stabpl
+$ signoff sim -j 3 signoff/crossings/zebret.toml stability --corner ff_rc_high,sf_cold_low --out build/scratch/stabpl
 stability ff_rc_high iload=0: start_us=16, footer_ota_out_v=0.33414, footer_pass_vds_v=0.30007, header_ota_out_v=1.5116, header_pass_vds_v=0.88379, vm_v=1.0962, vsl_v=0.30007, unresolved_cells=0, footer_ugf_20p=2.2807e+05, footer_phase_20p=-100.99, header_ugf_20p=1.5857e+06, header_phase_20p=-105.45, footer_ugf_5p=2.479e+05, footer_phase_5p=-105.9, header_ugf_5p=1.5548e+06, header_phase_5p=-107.29, footer_pm_deg=74.096, header_pm_deg=72.706, footer_gm_db=33.652, header_gm_db=31.32, footer_pm_20p_deg=79.014, footer_pm_5p_deg=74.096, header_pm_20p_deg=74.549, header_pm_5p_deg=72.706, footer_ugf_mhz=0.22807, header_ugf_mhz=1.5857, header_ugf_5p_mhz=1.5548
 stability ff_rc_high iload=2e-05: start_us=32, footer_ota_out_v=0.48293, footer_pass_vds_v=0.30327, header_ota_out_v=1.3183, header_pass_vds_v=0.88676, vm_v=1.0932, vsl_v=0.30327, unresolved_cells=0, footer_ugf_20p=3.0497e+05, footer_phase_20p=-93.234, header_ugf_20p=4.8762e+06, header_phase_20p=-63.342, footer_ugf_5p=3.0765e+05, footer_phase_5p=-93.682, header_ugf_5p=4.7683e+06, header_phase_5p=-63.483, footer_pm_deg=86.318, header_pm_deg=116.52, footer_gm_db=32.758, header_gm_db=15.735, footer_pm_20p_deg=86.766, footer_pm_5p_deg=86.318, header_pm_20p_deg=116.66, header_pm_5p_deg=116.52, footer_ugf_mhz=0.30497, header_ugf_mhz=4.8762, header_ugf_5p_mhz=4.7683
 stability sf_cold_low iload=0: start_us=16, footer_ota_out_v=0.53618, footer_pass_vds_v=0.3016, header_ota_out_v=0.62972, header_pass_vds_v=0.52392, vm_v=1.0961, vsl_v=0.3016, unresolved_cells=0, footer_ugf_20p=3.161e+05, footer_phase_20p=-99.462, header_ugf_20p=2.3738e+06, header_phase_20p=-92.874, footer_ugf_5p=3.3316e+05, footer_phase_5p=-102.75, header_ugf_5p=2.3676e+06, header_phase_5p=-93.943, footer_pm_deg=77.255, header_pm_deg=86.057, footer_gm_db=38.423, header_gm_db=26.602, footer_pm_20p_deg=80.538, footer_pm_5p_deg=77.255, header_pm_20p_deg=87.126, header_pm_5p_deg=86.057, footer_ugf_mhz=0.3161, header_ugf_mhz=2.3738, header_ugf_5p_mhz=2.3676
@@ -81,7 +81,9 @@ stability sf_cold_low iload=2e-05: start_us=32, footer_ota_out_v=0.61969, footer
 row footer_phase_margin, met on the schematic: 74.0961 deg (at least 50) at ff_rc_high iload=0; 4 values from 74.096 to 86.318
 row header_phase_margin, met on the schematic: 72.7055 deg (at least 50) at ff_rc_high iload=0; 4 values from 72.706 to 122.89
 row stability_array_written, met on the schematic: 0 cells (at most 0) at ff_rc_high iload=0; 4 values from 0 to 0
-Not a sign-off. Schematic of sky130_fd_sc_hd__buf_2, sleep_switches, bitcell, precharge; runs in /tmp/stabpl/spec
+Not a sign-off. Schematic of sky130_fd_sc_hd__buf_2, sleep_switches, bitcell, precharge; runs in build/scratch/stabpl/spec
 
 The whole crossing run on this bench is in runs/corner_crossings.md; the
 sign-off corners are run by CI.
+
+Scratch folders are given relative to the project, as build/scratch/; these runs wrote them to a scratch folder outside the project.

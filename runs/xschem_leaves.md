@@ -41,7 +41,7 @@ kit's symbol default of 0.29/W, and 0, each moved the stability figures at tt
 
 ## 2 Drawn leaves
 
-`signoff run -j 2 signoff/NAME.toml --out /tmp/xschem/drawn/NAME` on commit
+`signoff run -j 2 signoff/NAME.toml --out build/scratch/xschem/drawn/NAME` on commit
 aa8f2fa gave SIGNOFF PASS for all four, and netgen reported "Circuits match
 uniquely" for each.
 
@@ -58,7 +58,7 @@ verdicts and the same figures.
 ## 3 Benches at tt
 
 Each bench was run as `signoff sim -j 2 signoff/zebret.toml BENCH --corner tt
---out /tmp/xschem/{before,after}_runs/BENCH` in both trees, and snm also
+--out build/scratch/xschem/{before,after}_runs/BENCH` in both trees, and snm also
 with `--samples 0` for its nominal figure. Every figure that the benches
 print was equal in both trees, to the printed digits.
 
@@ -108,3 +108,5 @@ build (0.52 s user, 0.28 s system), about 0.013 CPU-minutes of CI, and a full
 fault footer_switch_gate now rebuilds the netlists in its copy (0.76 s wall).
 The bench times did not change beyond the machine's spread (stability 292 s
 user before, 297 s after).
+
+Scratch folders are given relative to the project, as build/scratch/; these runs wrote them to a scratch folder outside the project.
