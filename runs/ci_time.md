@@ -325,3 +325,49 @@ the documents and their generators, the noise bench outside CI, and moved the
 sequencer netlist check into one script. The whole run used 347.1
 CPU-minutes against the eighth run's 346.5, within the 360 CPU-minutes and
 80 minutes that bound it.
+
+## Tenth run
+
+The tenth clean-clone run, of commit 6d2457d, ran from 08:13 to 09:33 UTC on
+2026-12-26 with five jobs, an empty HOME and only PATH, PDK_ROOT and
+PYTHON_EXE in its environment, under `/usr/bin/time -v`, and exited 0 with
+SIGNOFF PASS on every configuration (runs/signoff_zebret.md, tenth run). For
+its first 14 minutes it shared the machine with the fresh clone's `make`
+(13.9 CPU-minutes, one retention transient), so its benches competed for
+memory bandwidth with a sixth process in that time.
+
+| Measure | Figure |
+|---|---|
+| Wall time | 4,767 s (79.5 minutes) |
+| User time | 20,684.9 s |
+| System time | 892.1 s |
+| CPU time, user and system | 21,576.9 s (359.6 minutes) |
+| Largest resident set of one process | 2.86 GiB |
+
+By the run folders' timestamps, taken as in the ninth run (the sequencer_flow
+span leaves out the netlist copied from the build):
+
+| Bench | Runs | Minutes by timestamps | Longest run, minutes |
+|---|---|---|---|
+| retention | 10 | 142.7 | 16.0 |
+| trim | 600 | 117.3 | 0.3 |
+| stability | 10 | 36.0 | 4.2 |
+| sleep | 2 | 14.9 | 7.5 |
+| wake | 1 | 7.6 | 7.6 |
+| line | 15 | 7.0 | 0.7 |
+| regulators_op | 20 | 5.7 | 0.4 |
+| array_rw | 1 | 5.1 | 5.1 |
+| snm | 800 | 4.9 | under 0.1 |
+| startup | 10 | 4.1 | 0.5 |
+| model | 5 | 1.9 | 0.5 |
+| sequencer_flow | 1 | 1.4 | 1.4 |
+| sequencer, sequencer_reset | 2 | under 0.1 | under 0.1 |
+| all benches | 1,477 | 348.8 | |
+
+The three planted faults took 284 s of wall time. The commit changed no
+circuit, bench, limit or configuration against the ninth run, so the 12.5
+CPU-minutes and 3 minutes more than the ninth run's 347.1 CPU-minutes and
+76.5 minutes come from the shared start, as the longer retention and
+stability times show. The run stays within the 360 CPU-minutes and 80
+minutes that bound it, by 0.4 CPU-minutes and 0.5 minutes; the quiet ninth
+run is the figure of this tree alone.

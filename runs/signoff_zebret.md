@@ -515,3 +515,28 @@ README's two commands as a new user would, each under `/usr/bin/time -v`, on
 
 Its build/signoff/zebret/spec/table.md is identical to the eighth and ninth
 clean-clone runs' tables above.
+
+## Tenth run, after the records and tables were cleared of machine folders
+
+`bash .ci/run` ran on a clean clone of commit 6d2457d with an empty HOME,
+only PATH, PDK_ROOT and PYTHON_EXE in its environment and a copy of shared/
+beside it, from 08:13 to 09:33 UTC on 2026-12-26, with five jobs, under
+`/usr/bin/time -v`. For its first 14 minutes a second fresh clone ran the
+README's `make` beside it. It exited 0 in 4,767 s, and every configuration
+ended in SIGNOFF PASS: zebret with spec 40 of 40 items, lock and faults 3 of
+3 passed, and the four drawn leaves. The three planted faults were caught as
+in the ninth run: sw_on_from_synchronised_latch by sequencer_bench (5 failed
+checks), ladder_bits_crossed by model_agreement (14.905 to 14.958 mV against
+10 mV) and footer_switch_gate by startup_vsl (0.30 to 0.60 mV against at
+least 260 mV). The unit tests gave 127 passed, and the sequencer test passed
+237 (RTL) and 226 (gates) checks and caught all five planted bugs. Its
+build/signoff/zebret/spec/table.md is identical, line for line, to the eighth
+and ninth runs' tables (compared with diff). The whole run used 359.6
+CPU-minutes (runs/ci_time.md, tenth run).
+
+The fresh clone of commit 6d2457d, with an empty HOME, ran `make` from 08:13
+to 08:27 UTC: exit 0 in 13 min 55 s, 13.9 CPU-minutes; retention at tt with
+the checkerboard, 0 bit errors, least bias 766.86 mV, settled bias 793.65 mV,
+rails drawn into build/retention_rails.png. `make test` was not run on this
+clone: it runs the same steps as `bash .ci/run` above, which passed, and the
+ninth run's fresh clone ran it whole (above).
